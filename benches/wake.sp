@@ -1,0 +1,22 @@
+mamcp wake-up from power-down
+.param vdd=1.0 iload=100u vref=0.6 tload=0
+.include macro.inc
+
+* PD falls at 100 ns, from a discharged output
+vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 102n 0)
+
+.control
+set num_threads=1
+save v(vout) v(pg) v(pd)
+stop when v(pg) > 0.45
+tran 0.2n 25u
+meas tran t_pd when v(pd)=0.45 fall=1
+meas tran t_pg when v(pg)=0.45 rise=1
+meas tran t_2v when v(vout)=2.0 rise=1
+meas tran vout_at_pg_v find v(vout) when v(pg)=0.45 rise=1
+let t_pg_us = (t_pg - t_pd)*1e6
+let t_2v_us = (t_2v - t_pd)*1e6
+print t_pg_us
+print t_2v_us
+.endc
+.end

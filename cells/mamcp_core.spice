@@ -1,0 +1,117 @@
+* mamcp pump core
+
+* plate driver, four tapered lvt inverters
+.subckt mamcp_core_plate VIN VSS IN OUT
+XP1 A IN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN1 A IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 B A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XN2 B A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XP3 C B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XN3 C B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=24.58 ps=36.87
+* 120 um: about 60 ohm into a 20 pF plate at ss_cold
+XP4 OUT C VIN VIN sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=10 ad=17.4 as=20.88 pd=121.16 ps=145.4
+XN4 OUT C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=61.16 ps=73.4
+.ends
+
+* flying capacitor, eleven 30 um units
+.subckt mamcp_core_fly TOP BOTTOM
+XC1 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC6 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC7 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC8 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC9 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC10 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC11 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends
+
+* gate-phase level shifter, GH = G and GL = not G, both swinging 0 to VH
+.subckt mamcp_core_shift VIN VSS VH G GH GL
+XPI GB G VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNI GB G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cross-coupled 5 V loads
+XPA A AB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB AB A VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Native cascodes hold the lvt pull-downs below VIN, because A and AB reach 2 VIN.
+XCA A VIN CA VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCB AB VIN CB VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDA CA G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDB CB GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* keeper phase, rising before the kick and falling after it
+XPH GH A VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNH GH A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* line driver into two boost capacitors
+XPL GL GH VH VH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43.16 ps=64.74
+XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=22.58 ps=33.87
+.ends
+
+* charge-transfer switch with its gate kick and keeper
+* FROM to TO, n-well on TO; the keeper ties the gate to TO while KEEP is low
+.subckt mamcp_core_cts FROM TO GATE LINE KEEP
+* 50 um: 0.45 kohm at ss_cold with the kicked gate
+XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.58 ps=72.7
+* 4 um: follows a VIN step of TO within two gaps
+XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.4 pF: about four times the switch gate, because a larger one costs more in the keeper than it adds in drive
+XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+.ends
+
+.subckt mamcp_core VIN VSS P1 P2 G1 G2 VOUT
+
+* plate drivers
+XD1 VIN VSS P1 B1 mamcp_core_plate
+XD2 VIN VSS P2 B2 mamcp_core_plate
+XD3 VIN VSS P1 B3 mamcp_core_plate
+
+* flying capacitors
+XF1 N1 B1 mamcp_core_fly
+XF2 N2 B2 mamcp_core_fly
+XF3 N3 B3 mamcp_core_fly
+
+* gate rail VH from its own doubler
+XIX BX B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNX BX B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIY BY B1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNY BY B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCX1 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX2 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY1 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY2 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XNA X Y VIN VSS sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB Y X VIN VSS sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPA VH Y X VH sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB VH X Y VH sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCH1 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH2 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* gate lines
+XL1 VIN VSS VH G1 GH1 GL1 mamcp_core_shift
+XL2 VIN VSS VH G2 GH2 GL2 mamcp_core_shift
+
+* S1 keeper phase, GH2 clamped one threshold above VSS so that it reaches below VIN
+XCQ1 Q1 GH2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XDQ1 Q1 VSS VSS VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* S3 keeper phase, GH2 restored to VIN so that it reaches 3 VIN
+XCQ3 Q3 GH2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XRQ3 Q3 GL2 VIN VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* switches
+XS1 VIN N1 K1 GL2 Q1 mamcp_core_cts
+XS2 N1 N2 K2 GL1 GH1 mamcp_core_cts
+XS3 N2 N3 K3 GL2 Q3 mamcp_core_cts
+XS4 N3 VOUT K4 GL1 N3 mamcp_core_cts
+
+* input decoupling
+XCV1 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV2 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV3 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV4 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends

@@ -1,0 +1,77 @@
+"""Steady-state figures over whole clock periods."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def rising_edges(time, clock, threshold):
+    """Times at which the clock crosses the threshold upwards, interpolated between samples."""
+    time, clock = np.asarray(time, float), np.asarray(clock, float)
+    if time.shape != clock.shape or time.size < 2:
+        raise MeasureError("time and clock need the same length, two samples at least")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    above = clock > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def window(edges, start, periods):
+    """The first edge at or after start and the edge that whole periods later."""
+    edges = np.asarray(edges, float)
+    after = edges[edges >= start]
+    if periods < 1 or after.size < periods + 1:
+        raise MeasureError(f"{periods} whole periods after {start:.4g} s are wanted, and {max(after.size - 1, 0)} are there")
+    return after[0], after[periods]
+
+
+def _inside(time, signal, begin, end):
+    """The samples between begin and end, with the ends interpolated in."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if begin < time[0] or end > time[-1] or end <= begin:
+        raise MeasureError(f"the window {begin:.4g} to {end:.4g} s is not inside the run")
+    keep = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[keep], [end]))
+    values = np.concatenate(([np.interp(begin, time, signal)], signal[keep], [np.interp(end, time, signal)]))
+    return points, values
+
+
+def mean(time, signal, begin, end):
+    """Time average of a piecewise-linear signal between begin and end."""
+    points, values = _inside(time, signal, begin, end)
+    return np.trapezoid(values, points) / (end - begin)
+
+
+def ripple(time, signal, begin, end):
+    """Peak-to-peak of the signal between begin and end."""
+    _, values = _inside(time, signal, begin, end)
+    return values.max() - values.min()
+
+
+def negative_charge(time, current, begin, end):
+    """Charge carried against the positive direction between begin and end, as a positive number."""
+    points, values = _inside(time, current, begin, end)
+    return np.trapezoid(np.clip(-values, 0, None), points)
+
+
+def efficiency(vout, iout, vin, source_current):
+    """Output power over input power, in percent. source_current is ngspice's, negative while it delivers."""
+    delivered = -source_current
+    if delivered <= 0 or vin <= 0:
+        raise MeasureError(f"the input source delivers no power ({vin:g} V, {delivered:g} A)")
+    return 100 * vout * iout / (vin * delivered)
+
+
+def worst(values, lower_is_worse=True):
+    """The (key, value) of the worst entry of a mapping, such as one figure at each corner."""
+    if not values:
+        raise MeasureError("there is nothing to pick from")
+    if any(not np.isfinite(value) for value in values.values()):
+        raise MeasureError("a value is not finite")
+    pick = min if lower_is_worse else max
+    key = pick(values, key=lambda name: values[name])
+    return key, values[key]

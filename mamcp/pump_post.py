@@ -1,0 +1,69 @@
+"""Pump bench figures from its raw file."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mamcp import measure, rawfile
+
+AVERAGE_SECONDS = 1e-6
+SWITCHES = ("s1", "s2", "s3", "s4")
+
+
+def switch_current(vectors, switch):
+    """Drain current of a charge-transfer switch, positive in its forward direction."""
+    wanted = f"i(@m.xtop.xcore.x{switch}.xs.msky130_fd_pr__pfet_g5v0d10v5[id])"
+    if wanted not in vectors:
+        raise measure.MeasureError(f"the raw file has no {wanted}")
+    return vectors[wanted]
+
+
+def figures(vectors, vdd, iload):
+    """The pump's steady-state figures over the last whole periods of the run."""
+    time = vectors["time"]
+    edges = measure.rising_edges(time, vectors["v(xtop.p1)"], vdd / 2)
+    if edges.size < 3:
+        raise measure.MeasureError("the plate phase P1 never switched")
+    period = np.median(np.diff(edges[-20:]))
+    periods = max(1, int(AVERAGE_SECONDS / period))
+    begin, end = measure.window(edges, edges[-1] - periods * period * 1.001, periods)
+
+    vout = measure.mean(time, vectors["v(vout)"], begin, end)
+    iout = measure.mean(time, vectors["i(vsense)"], begin, end)
+    source = measure.mean(time, vectors["i(vsrc)"], begin, end)
+    found = {
+        "vout_mean_v": vout,
+        "iin_ua": -source * 1e6,
+        "iout_ua": iout * 1e6,
+        "ripple_mv": measure.ripple(time, vectors["v(vout)"], begin, end) * 1e3,
+        "frequency_mhz": periods / (end - begin) / 1e6,
+        "average_periods": periods,
+    }
+    if iload > 0:
+        found["efficiency_pct"] = measure.efficiency(vout, iout, vdd, source)
+        charge_per_period = iload * (end - begin) / periods
+        for switch in SWITCHES:
+            backward = measure.negative_charge(time, switch_current(vectors, switch), begin, end) / periods
+            found[f"backward_{switch}_pct"] = 100 * backward / charge_per_period
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    iload = float(os.environ.get("SIGNOFF_ILOAD", "0").replace("u", "e-6"))
+    print(f"reading {folder / 'pump.raw'}")
+    try:
+        found = figures(rawfile.read(folder / "pump.raw"), vdd, iload)
+    except (OSError, rawfile.RawError, measure.MeasureError) as error:
+        print(f"pump measurement failed: {error}")
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+"""Measurement code against signals with known answers."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mamcp import kit, measure, pump_post, rawfile
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 40e-9
+
+
+@pytest.fixture(scope="module")
+def square_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("square")
+    print("simulating the square-wave case")
+    subprocess.run(["ngspice", "-b", str(CASES / "square.sp")], cwd=folder, check=True, capture_output=True)
+    return folder / "square.raw"
+
+
+@pytest.fixture(scope="module")
+def square(square_raw):
+    return rawfile.read(square_raw)
+
+
+def test_raw_file_holds_the_saved_vectors(square):
+    assert {"time", "v(clk)", "v(vout)", "i(vsrc)"} <= set(square)
+    assert square["time"][-1] == pytest.approx(400e-9)
+
+
+def test_rising_edges_are_the_clock_periods(square):
+    edges = measure.rising_edges(square["time"], square["v(clk)"], 0.5)
+    # The clock rises at whole periods and falls 12 ns later, so a falling-edge pick would be 12 ns off.
+    assert np.allclose(edges, PERIOD * np.arange(10) + 0.05e-9, atol=0.02e-9)
+
+
+def test_square_wave_ripple_and_mean(square):
+    edges = measure.rising_edges(square["time"], square["v(clk)"], 0.5)
+    begin, end = measure.window(edges, 100e-9, 5)
+    assert end - begin == pytest.approx(5 * PERIOD, rel=1e-6)
+    assert measure.ripple(square["time"], square["v(vout)"], begin, end) == pytest.approx(0.080, abs=1e-4)
+    # High for 30 % of the period: 3.00 + 0.3 * 0.08, with the 0.1 ns edges adding under 0.1 mV.
+    assert measure.mean(square["time"], square["v(vout)"], begin, end) == pytest.approx(3.024, abs=2e-4)
+
+
+def test_window_wants_whole_periods():
+    edges = PERIOD * np.arange(5)
+    assert measure.window(edges, 0.5 * PERIOD, 2) == pytest.approx((PERIOD, 3 * PERIOD))
+    with pytest.raises(measure.MeasureError):
+        measure.window(edges, 0.5 * PERIOD, 4)
+
+
+def test_negative_charge_counts_only_reverse_current():
+    time = np.linspace(0, 4e-9, 401)
+    current = np.where(time < 1e-9, -2e-3, 1e-3)
+    assert measure.negative_charge(time, current, 0, 4e-9) == pytest.approx(2e-12, rel=0.02)
+
+
+def test_efficiency_counts_the_source_current_as_delivered():
+    # ngspice gives a delivering source a negative current.
+    assert measure.efficiency(3.0, 100e-6, 1.0, -500e-6) == pytest.approx(60.0)
+    with pytest.raises(measure.MeasureError):
+        measure.efficiency(3.0, 100e-6, 1.0, 500e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_pick_in_both_orders(order):
+    corners = list({"tt": 3.2, "ss_cold": 2.75, "ff_hot": 3.6}.items())[::order]
+    assert measure.worst(dict(corners)) == ("ss_cold", 2.75)
+    assert measure.worst(dict(corners), lower_is_worse=False) == ("ff_hot", 3.6)
+
+
+def test_worst_pick_refuses_nothing_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.worst({})
+    with pytest.raises(measure.MeasureError):
+        measure.worst({"tt": float("nan"), "ss_cold": 2.9})
+
+
+def test_truncated_raw_file_fails(square_raw, tmp_path):
+    cut = tmp_path / "cut.raw"
+    data = square_raw.read_bytes()
+    cut.write_bytes(data[: len(data) - 100])
+    with pytest.raises(rawfile.RawError, match="truncated"):
+        rawfile.read(cut)
+
+
+def test_garbled_raw_header_fails(square_raw, tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    data = square_raw.read_bytes()
+    garbled.write_bytes(data.replace(b"No. Points:", b"No. Pints:", 1))
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(garbled)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        rawfile.read(tmp_path / "absent.raw")
+
+
+def test_pump_figures_need_the_switch_currents(square, tmp_path):
+    vectors = {"time": square["time"], "v(xtop.p1)": square["v(clk)"], "v(vout)": square["v(vout)"],
+               "i(vsense)": np.full_like(square["time"], 100e-6), "i(vsrc)": square["i(vsrc)"]}
+    with pytest.raises(measure.MeasureError, match="switch|periods"):
+        pump_post.figures(vectors, 1.0, 100e-6)
+
+
+def test_wrong_kit_name_fails():
+    with pytest.raises(kit.KitError):
+        kit.library("nokit", "tt")
+
+
+def test_kit_library_line(monkeypatch, tmp_path):
+    folder = tmp_path / "sky130A/libs.tech/combined"
+    folder.mkdir(parents=True)
+    (folder / "sky130.lib.spice").write_text("* empty\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit.library("sky130", "ss") == f".lib {folder / 'sky130.lib.spice'} ss"
+    with pytest.raises(kit.KitError):
+        kit.library("sky130", "xx")
+
+
+def test_copy_of_case_reads_the_same(square, square_raw, tmp_path):
+    shutil.copy(square_raw, tmp_path / "copy.raw")
+    again = rawfile.read(tmp_path / "copy.raw")
+    assert np.array_equal(again["v(vout)"], square["v(vout)"])
