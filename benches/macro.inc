@@ -1,7 +1,7 @@
 * mamcp on its board
 
-* supply through bond wire
-vsrc vsrc 0 {vdd}
+* supply through bond wire, ramped from vstart*vdd over tramp
+vsrc vsrc 0 pwl(0 {vstart*vdd} {tramp} {vdd})
 rvin vsrc vin_l 1
 lvin vin_l vin 2n
 

@@ -1,5 +1,5 @@
 mamcp power-down current
-.param vdd=1.1 iload=0 vref=0.6 tload=0
+.param vdd=1.1 iload=0 vref=0.6 vstart=1 tramp=1n tload=0
 .include macro.inc
 
 * held in power-down

@@ -1,5 +1,5 @@
 mamcp pump, steady state
-.param vdd=1.0 iload=100u vref=0.6 tload=2.5u
+.param vdd=1.0 iload=100u vref=0.6 vstart=1 tramp=1n tload=2.5u
 .include macro.inc
 
 * wake from power-down, then load once the pump runs

@@ -1,5 +1,5 @@
 mamcp wake-up from power-down
-.param vdd=1.0 iload=100u vref=0.6 tload=0
+.param vdd=1.0 iload=100u vref=0.6 vstart=1 tramp=1n tload=0
 .include macro.inc
 
 * PD falls at 100 ns, from a discharged output

@@ -7,10 +7,10 @@ XN1 A IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XP2 B A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XN2 B A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XP3 C B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-XN3 C B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=24.58 ps=36.87
+XN3 C B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * 120 um: about 60 ohm into a 20 pF plate at ss_cold
-XP4 OUT C VIN VIN sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=10 ad=17.4 as=20.88 pd=121.16 ps=145.4
-XN4 OUT C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=61.16 ps=73.4
+XP4 OUT C VIN VIN sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5
+XN4 OUT C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 .ends
 
 * flying capacitor, eleven 30 um units
@@ -48,17 +48,17 @@ XPH GH A VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 p
 XNH GH A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * line driver into two boost capacitors
-XPL GL GH VH VH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43.16 ps=64.74
-XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=22.58 ps=33.87
+XPL GL GH VH VH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends
 
 * charge-transfer switch with its gate kick and keeper
 * FROM to TO, n-well on TO; the keeper ties the gate to TO while KEEP is low
 .subckt mamcp_core_cts FROM TO GATE LINE KEEP
 * 50 um: 0.45 kohm at ss_cold with the kicked gate
-XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=60.58 ps=72.7
-* 4 um: follows a VIN step of TO within two gaps
-XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* 10 um: follows a VIN step of TO within two gaps at ss_cold
+XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 0.4 pF: about four times the switch gate, because a larger one costs more in the keeper than it adds in drive
 XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ends
@@ -76,18 +76,20 @@ XF2 N2 B2 mamcp_core_fly
 XF3 N3 B3 mamcp_core_fly
 
 * gate rail VH from its own doubler
-XIX BX B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIX BX B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNX BX B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIY BY B1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIY BY B1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNY BY B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCX1 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX2 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX3 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY1 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY2 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XNA X Y VIN VSS sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNB Y X VIN VSS sky130_fd_pr__nfet_05v0_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPA VH Y X VH sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB VH X Y VH sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCY3 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XNA X Y VIN VSS sky130_fd_pr__nfet_05v0_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNB Y X VIN VSS sky130_fd_pr__nfet_05v0_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPA VH Y X VH sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPB VH X Y VH sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCH1 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCH2 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
