@@ -12,7 +12,8 @@ vp2 p2 0 pulse(0 {vdd} {period/2} 0.3n 0.3n {period/2-gap-0.3n} {period})
 vg1 g1 0 pulse(0 {vdd} {lead} 0.3n 0.3n {period/2-gap-2*lead-0.3n} {period})
 vg2 g2 0 pulse(0 {vdd} {period/2+lead} 0.3n 0.3n {period/2-gap-2*lead-0.3n} {period})
 
-xcore vin 0 p1 p2 g1 g2 vout mamcp_core
+xcore vin 0 run p1 p2 g1 g2 vout mamcp_core
+vrun run 0 {vdd}
 
 * estimated strays
 cn1 xcore.n1 0 0.3p

@@ -1,16 +1,16 @@
 * mamcp pump core
 
 * plate driver, four tapered lvt inverters
-.subckt mamcp_core_plate VIN VSS IN OUT
+.subckt mamcp_core_plate VIN VSS VSSD IN OUT
 XP1 A IN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN1 A IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1 A IN VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 B A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XN2 B A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XN2 B A VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XP3 C B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-XN3 C B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XN3 C B VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * 120 um: about 60 ohm into a 20 pF plate at ss_cold
 XP4 OUT C VIN VIN sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5
-XN4 OUT C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XN4 OUT C VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 .ends
 
 * flying capacitor, eleven 30 um units
@@ -29,9 +29,9 @@ XC11 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends
 
 * gate-phase level shifter, GH = G and GL = not G, both swinging 0 to VH
-.subckt mamcp_core_shift VIN VSS VH G GH GL
+.subckt mamcp_core_shift VIN VSS VSSD VH G GH GL
 XPI GB G VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNI GB G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNI GB G VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled 5 V loads
 XPA A AB VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,8 +40,8 @@ XPB AB A VH VH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 * Native cascodes hold the lvt pull-downs below VIN, because A and AB reach 2 VIN.
 XCA A VIN CA VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCB AB VIN CB VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDA CA G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDB CB GB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDA CA G VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDB CB GB VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * keeper phase, rising before the kick and falling after it
 XPH GH A VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -63,12 +63,21 @@ XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ends
 
-.subckt mamcp_core VIN VSS P1 P2 G1 G2 VOUT
+.subckt mamcp_core VIN VSS RUN P1 P2 G1 G2 VOUT
+
+* Every VIN-domain driver returns through this footer, which RUN opens. Standard NMOS leak under 1 pA/um at ff_hot,
+* where the lvt PMOS of the drivers leak about 70 nA/um, so power-down current stays within a few nA.
+* 240 um: 15 ohm at ss_cold, with the ground decoupling taking the edges
+XFT VSSD RUN VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=38.28 pd=301.9 ps=332.1
+XCD1 VIN VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD2 VIN VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD3 VIN VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD4 VIN VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * plate drivers
-XD1 VIN VSS P1 B1 mamcp_core_plate
-XD2 VIN VSS P2 B2 mamcp_core_plate
-XD3 VIN VSS P1 B3 mamcp_core_plate
+XD1 VIN VSS VSSD P1 B1 mamcp_core_plate
+XD2 VIN VSS VSSD P2 B2 mamcp_core_plate
+XD3 VIN VSS VSSD P1 B3 mamcp_core_plate
 
 * flying capacitors
 XF1 N1 B1 mamcp_core_fly
@@ -77,9 +86,9 @@ XF3 N3 B3 mamcp_core_fly
 
 * gate rail VH from its own doubler
 XIX BX B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNX BX B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNX BX B2 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIY BY B1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNY BY B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNY BY B1 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCX1 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX2 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX3 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -94,8 +103,8 @@ XCH1 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCH2 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate lines
-XL1 VIN VSS VH G1 GH1 GL1 mamcp_core_shift
-XL2 VIN VSS VH G2 GH2 GL2 mamcp_core_shift
+XL1 VIN VSS VSSD VH G1 GH1 GL1 mamcp_core_shift
+XL2 VIN VSS VSSD VH G2 GH2 GL2 mamcp_core_shift
 
 * S1 keeper phase, GH2 clamped one threshold above VSS so that it reaches below VIN
 XCQ1 Q1 GH2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8

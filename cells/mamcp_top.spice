@@ -6,7 +6,7 @@ xbias VIN VSS PD NBIAS PBIAS ICMP RDY mamcp_bias
 xosc VIN VSS PD NBIAS PBIAS CLK mamcp_osc
 xctrl VIN VSS PD RDY CLK CMP RUN PG mamcp_ctrl
 xphase VIN VSS CLK RUN P1 P2 G1 G2 mamcp_phase
-xcore VIN VSS P1 P2 G1 G2 VOUT mamcp_core
+xcore VIN VSS RUN P1 P2 G1 G2 VOUT mamcp_core
 xpg VIN VSS PD VOUT VREF ICMP CMP mamcp_pg
 
 * wire loads between blocks
