@@ -9,15 +9,21 @@ import numpy as np
 from mamcp import measure, rawfile
 
 AVERAGE_SECONDS = 1e-6
-SWITCHES = ("s1", "s2", "s3", "s4")
+SWITCHES = {"s1": ("v(vin)", "v(xtop.xcore.n1)"), "s2": ("v(xtop.xcore.n1)", "v(xtop.xcore.n2)"),
+            "s3": ("v(xtop.xcore.n2)", "v(xtop.xcore.n3)"), "s4": ("v(xtop.xcore.n3)", "v(vout)")}
 
 
 def switch_current(vectors, switch):
-    """Drain current of a charge-transfer switch, positive in its forward direction."""
-    wanted = f"i(@m.xtop.xcore.x{switch}.xs.msky130_fd_pr__pfet_g5v0d10v5[id])"
-    if wanted not in vectors:
-        raise measure.MeasureError(f"the raw file has no {wanted}")
-    return vectors[wanted]
+    """Channel current of a charge-transfer switch, positive in its forward direction.
+
+    ngspice gives a BSIM4 device's drain current as a magnitude whichever way the channel conducts, so the
+    direction is taken from its terminals: the channel carries current from the higher one to the lower one.
+    """
+    wanted = [f"i(@m.xtop.xcore.x{switch}.xs.msky130_fd_pr__pfet_g5v0d10v5[id])", *SWITCHES[switch]]
+    if absent := [name for name in wanted if name not in vectors]:
+        raise measure.MeasureError(f"the raw file has no {', '.join(absent)}")
+    magnitude, start, end = (vectors[name] for name in wanted)
+    return np.abs(magnitude) * np.sign(start - end)
 
 
 def figures(vectors, vdd, iload):

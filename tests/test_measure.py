@@ -127,3 +127,13 @@ def test_copy_of_case_reads_the_same(square, square_raw, tmp_path):
     shutil.copy(square_raw, tmp_path / "copy.raw")
     again = rawfile.read(tmp_path / "copy.raw")
     assert np.array_equal(again["v(vout)"], square["v(vout)"])
+
+
+def test_switch_current_takes_its_sign_from_the_terminals():
+    time = np.linspace(0, 1e-9, 3)
+    vectors = {"i(@m.xtop.xcore.xs2.xs.msky130_fd_pr__pfet_g5v0d10v5[id])": np.array([1e-3, 2e-3, 3e-3]),
+               "v(xtop.xcore.n1)": np.array([2.0, 2.0, 1.0]), "v(xtop.xcore.n2)": np.array([1.9, 2.1, 2.0]), "time": time}
+    assert np.allclose(pump_post.switch_current(vectors, "s2"), [1e-3, -2e-3, -3e-3])
+    del vectors["v(xtop.xcore.n1)"]
+    with pytest.raises(measure.MeasureError):
+        pump_post.switch_current(vectors, "s2")
