@@ -1,5 +1,5 @@
 mamcp core with bench phases
-.param vdd=1.0 iload=100u period=28n gap=1.5n lead=2n tstop=3u
+.param vdd=1.0 iload=100u period=56n gap=2n lead=3n vout0=3.4 tavg=2u
 
 * supply through bond wire
 vsrc vsrc 0 {vdd}
@@ -19,26 +19,28 @@ vrun run 0 {vdd}
 cn1 xcore.n1 0 0.3p
 cn2 xcore.n2 0 0.3p
 cn3 xcore.n3 0 0.3p
-cb1 xcore.b1 0 0.18p
-cb2 xcore.b2 0 0.18p
-cb3 xcore.b3 0 0.18p
+cb1 xcore.b1 0 0.36p
+cb2 xcore.b2 0 0.36p
+cb3 xcore.b3 0 0.36p
 
 * output load
 cout vout 0 100p
 bload vout 0 i={iload*min(1, max(v(vout), 0)/0.2)}
 
-.ic v(vout)=3.3 v(xcore.vh)={2*vdd} v(xcore.n1)={1.5*vdd} v(xcore.n2)={2.5*vdd} v(xcore.n3)={3.5*vdd}
+.ic v(vout)={vout0} v(xcore.vh)={2*vdd} v(xcore.n1)={1.5*vdd} v(xcore.n2)={2.5*vdd} v(xcore.n3)={3.5*vdd}
 
-.meas tran vout_mean_v avg v(vout) from=2u to=2.996u
-.meas tran iin_avg avg i(vsrc) from=2u to=2.996u
-.meas tran vh_v avg v(xcore.vh) from=2u to=2.996u
-.meas tran iin_ua param='-iin_avg*1e6'
-.meas tran efficiency_pct param='100*vout_mean_v*iload*min(1,vout_mean_v/0.2)/(-iin_avg*vdd)'
+.meas tran vout_mean_v avg v(vout) from={tavg} to={tavg+0.996u}
+.meas tran iin_avg avg i(vsrc) from={tavg} to={tavg+0.996u}
+.meas tran vh_v avg v(xcore.vh) from={tavg} to={tavg+0.996u}
+
+.tran 0.1n {tavg+1u}
 
 .control
 set num_threads=1
-save vout vsrc#branch xcore.n1 xcore.n2 xcore.n3 xcore.vh xcore.k1 xcore.k2 xcore.k3 xcore.k4 xcore.b1 xcore.b2 xcore.gl1 xcore.gl2 xcore.gh1 xcore.q1 xcore.q3 p1 p2 g1 g2 @m.xcore.xs1.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs2.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs3.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs4.xs.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 0.1n 3u
+save vout vin vsrc#branch xcore.n1 xcore.n2 xcore.n3 xcore.vh xcore.k1 xcore.k2 xcore.k3 xcore.k4 xcore.b1 xcore.b2 xcore.gl1 xcore.gl2 xcore.gh1 xcore.q1 xcore.q3 p1 p2 g1 g2 @m.xcore.xs1.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs2.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs3.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs4.xs.msky130_fd_pr__pfet_g5v0d10v5[id]
+run
 write core.raw
+let iin_ua = -iin_avg*1e6
+print iin_ua
 .endc
 .end

@@ -8,12 +8,12 @@ XP2 B A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20
 XN2 B A VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XP3 C B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 XN3 C B VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* 120 um: about 60 ohm into a 20 pF plate at ss_cold
+* 120 um: about 60 ohm into a 40 pF plate at ss_cold
 XP4 OUT C VIN VIN sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5
 XN4 OUT C VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 .ends
 
-* flying capacitor, eleven 30 um units
+* flying capacitor, 40 pF in twenty-two 30 um units
 .subckt mamcp_core_fly TOP BOTTOM
 XC1 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -26,6 +26,17 @@ XC8 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC9 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC10 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC11 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC12 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC13 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC14 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC15 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC16 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC17 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC18 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC19 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC20 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC21 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC22 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends
 
 * gate-phase level shifter, GH = G and GL = not G, both swinging 0 to VH
@@ -48,19 +59,19 @@ XPH GH A VH VH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 p
 XNH GH A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * line driver into two boost capacitors
-XPL GL GH VH VH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XPL GL GH VH VH sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends
 
 * charge-transfer switch with its gate kick and keeper
 * FROM to TO, n-well on TO; the keeper ties the gate to TO while KEEP is low
 .subckt mamcp_core_cts FROM TO GATE LINE KEEP
-* 50 um: 0.45 kohm at ss_cold with the kicked gate
-XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-* 10 um: follows a VIN step of TO within two gaps at ss_cold
-XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 0.4 pF: about four times the switch gate, because a larger one costs more in the keeper than it adds in drive
-XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 100 um: the kick leaves only about 0.3 V of overdrive at ss_cold
+XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* 20 um: follows a VIN step of TO within two gaps at ss_cold
+XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 0.8 pF: about four times the switch gate, because a larger one costs more in the keeper than it adds in drive
+XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends
 
 .subckt mamcp_core VIN VSS RUN P1 P2 G1 G2 VOUT
