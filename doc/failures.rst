@@ -37,3 +37,18 @@ BSIM4 drain current has no direction
    ngspice reports ``@m...[id]`` of a BSIM4 device as a magnitude whichever way the channel conducts, so the first
    backward-charge figure read zero by construction. The pump measurement now takes the direction from the switch
    terminals.
+
+Gate drive limited by VH at ss_cold
+   With 50 um switches the ``core`` bench at ss_cold gave 2.61 V settled, against 2.7 V. Every switch dropped 0.26 to
+   0.43 V in its window, because a kick of about 1.5 V leaves only 0.3 V of overdrive on a 1.2 V threshold. Wider
+   switches or larger gate-line drivers made it worse (2.53 and 2.58 V), since they load VH further. A doubler twice
+   as large raised VH from 1.54 to 1.63 V and VOUT to 2.72 V, but cost efficiency at tt (45 %). A peak-hold of N1
+   onto VH through a copy of S2 pulled VH down, because the copy conducts both ways as N1 sags. These were the
+   first attempts at row a at ss_cold.
+
+Overhead that scales with the clock
+   Splitting the core's supply in a scratch run (``core`` at tt, ideal phases at 36 MHz) showed 175 uA into the plate
+   drivers and 134 uA into the VH doubler at no load, 313 uA in all against the 220 uA of row f, and 47 % at 100 uA.
+   Almost all of it scales with the clock, while the output resistance depends on f times C and on the switches. The
+   clock is now halved and the flying capacitors doubled to 40 pF, and the charge saved pays for 100 um switches.
+   The same bench gave 3.43 V at 58.6 % at tt, 2.86 V at ss_cold, 50 % at ff_hot, and 198 uA at no load.
