@@ -4,7 +4,7 @@ mamcp_phase testbench
 .param duty=0.5
 .param tper={1/fclk}
 .param trun=95.3n
-.param tstop_run=700n
+.param tstop_run=1300n
 .param tclk_off={ceil((tstop_run+300n)/tper)*tper + 1.5n}
 
 * Supply with its bond wire
@@ -48,7 +48,7 @@ tran 0.5n 4u
 rusage time
 
 * Read the thresholds from the supply
-let tstop_run = 700n
+let tstop_run = 1300n
 meas tran vs find v(vsrc) at=1n
 let vh = vs/2
 let vlo = vs*0.1

@@ -1,8 +1,12 @@
 * Two-phase clock generator
 .subckt mamcp_phase VIN VSS CLK RUN P1 P2 G1 G2
 
+* Halve the clock
+* The pump runs at half the oscillator, and the divider also makes the duty cycle exactly 50 %
+Xdiv ckdb CLK clr clrb ckd ckdb VIN VSS mamcp_phase_dff
+
 * Buffer the clock for the synchroniser
-Xckin CLK ckb VIN VSS mamcp_phase_inv wn=0.42 wp=1 lp=0.75
+Xckin ckd ckb VIN VSS mamcp_phase_inv wn=0.42 wp=1 lp=0.75
 Xckbuf ckb ck VIN VSS mamcp_phase_inv wn=0.42 wp=2 lp=0.75
 
 * Time out a stopped clock
@@ -38,7 +42,7 @@ Xclg1 G1 hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.2
 Xclg2 G2 hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Buffer the clock for the phase logic
-Xfkin CLK fckb vg VSS mamcp_phase_inv wn=0.5 wp=1 lp=0.35
+Xfkin ckd fckb vg VSS mamcp_phase_inv wn=0.5 wp=1 lp=0.35
 Xfkbuf fckb fck vg VSS mamcp_phase_inv wn=0.5 wp=1 lp=0.35
 
 * Gate the requests
