@@ -12,8 +12,11 @@ Rref vrs vref 10k
 Vpd pds 0 PWL(0 {vdd} 5u {vdd} 5.002u 0)
 Rpd pds pd 1k
 
-* stand-in for mamcp_bias
-Iicmp vin icmp PWL(0 0 5.2u 0 6.2u 1u)
+* bias, the ICMP current released with PD
+* The oscillator is held stopped, so that its gates load NBIAS and PBIAS without 400 us of ring to simulate.
+Xbias vin 0 pd nbias pbias icmp rdy mamcp_bias
+Xosc vin 0 vin nbias pbias clk mamcp_osc
+Cclk clk 0 20f
 
 * VOUT: 2.5 V during the wake-up check, then 2.2 V to 2.75 V and back at 2.75 mV/us
 Vout vos 0 PWL(0 2.5 25u 2.5 30u 2.2 230u 2.75 430u 2.2)
