@@ -6,9 +6,11 @@ Xckin CLK ckb VIN VSS mamcp_phase_inv wn=0.42 wp=1 lp=0.75
 Xckbuf ckb ck VIN VSS mamcp_phase_inv wn=0.42 wp=2 lp=0.75
 
 * Time out a stopped clock
-* 0.42/20 um pull-up into 200 fF: clears about 0.3 to 2 us after RUN falls, well after the synchroniser
-Xtmp slow RUN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtmn slow RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/20 um pull-up into 100 fF: clears 0.2 to 1.7 us after RUN falls, well after the synchroniser
+Xrunb RUN runb VIN VSS mamcp_phase_inv wn=0.42 wp=0.42 lp=1
+Xruni runb runi VIN VSS mamcp_phase_inv wn=0.42 wp=0.42 lp=1
+Xtmp slow runi VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xtmn slow runi VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtmc slow VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xtminv slow slowb VIN VSS mamcp_phase_inv wn=0.42 wp=0.42 lp=1
 Xclr RUN slowb clr VIN VSS mamcp_phase_nor2 wn=0.42 wp=1 lp=1
