@@ -26,6 +26,7 @@ Rrun runs run 1k
 Xdut vin 0 clk run p1 p2 g1 g2 mamcp_phase
 
 * Stand-ins for the pump core input stages
+* pfet_01v8_lvt has no model below 0.35 um, so the pull-ups use that length
 XLp1a lp1a p1 vload vload sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLn1a lp1a p1 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLp1b lp1b p1 vload vload sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

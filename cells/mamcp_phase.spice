@@ -30,8 +30,8 @@ Xsync4 en2 ckb clr clrb en3 en3b VIN VSS mamcp_phase_dff
 Xhold en1 en3 hold VIN VSS mamcp_phase_nor2 wn=0.42 wp=1 lp=0.75
 
 * Gate the phase logic supply
-* The lvt pull-ups leak about 0.2 uA/um at ff_hot, so the phase logic sits on a gated rail with the outputs clamped while idle
-* 20/1 um header: leaks under 50 nA when off, the decap carries the edge currents
+* The lvt pull-ups leak about 0.17 uA/um at 0.35 um and ff_hot, so the phase logic sits on a gated rail with the outputs clamped while idle
+* 40/1 um header: about 70 nA for the whole block when idle at ff_hot, and the 4 pF decap carries the edge currents
 Xhdr vg clr VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xdec vg VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 Xclp1 P1 hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,40 +48,51 @@ Xreq1 fck en1 r1b vg VSS mamcp_phase_nand2 wn=1 wp=1 lp=0.35
 Xreq2 fckb en2 r2b vg VSS mamcp_phase_nand2 wn=1 wp=1 lp=0.35
 
 * Phase 1
-* Every delay is an RC read by a wide inverter, which keeps the slow ramp out of the stacked gates
+* Every delay is a rising RC read by a native-pulldown inverter, which keeps the slow ramp out of the stacked gates
 Xp1g r1b p2d g1db en2b p1x vg VSS mamcp_phase_oai22 wn=2 wp=4 lp=0.35
 Xp1a p1x p1y vg VSS mamcp_phase_inv wn=2 wp=6 lp=0.35
+* 16 um: under 0.5 ns into two pump inverters and 50 fF at tt
 Xp1b p1y P1 vg VSS mamcp_phase_inv wn=5 wp=16 lp=0.35
-Xp1r P1 p1r VSS mamcp_phase_rcdel l=28
-Xp1i p1r p1db vg VSS mamcp_phase_inv wn=2 wp=4 lp=0.35
-Xp1s p1y p1yr VSS mamcp_phase_rcdel l=25
-Xp1j p1yr p1d vg VSS mamcp_phase_inv wn=2 wp=4 lp=0.35
+Xp1r P1 p1r VSS mamcp_phase_rcdel l=44
+Xp1i p1r p1db vg VSS mamcp_phase_sense
+Xp1s p1y p1yr VSS mamcp_phase_rcdel l=42
+Xp1j p1yr p1d vg VSS mamcp_phase_sense
 Xg1g r1b p1db g1x vg VSS mamcp_phase_nor2 wn=0.5 wp=4 lp=0.35
 Xg1a g1x g1y vg VSS mamcp_phase_inv wn=1.5 wp=3 lp=0.35
+* 6 um: under 0.5 ns into one small inverter and 20 fF at tt
 Xg1b g1y G1 vg VSS mamcp_phase_inv wn=2 wp=6 lp=0.35
-Xg1r G1 g1r VSS mamcp_phase_rcdel l=30
-Xg1i g1r g1db vg VSS mamcp_phase_inv wn=2 wp=4 lp=0.35
+Xg1r g1y g1r VSS mamcp_phase_rcdel l=44
+Xg1i g1r g1d vg VSS mamcp_phase_sense
+Xg1j g1d g1db vg VSS mamcp_phase_inv wn=1 wp=2 lp=0.35
 
 * Phase 2
 Xp2g r2b p1d g2db en3b p2x vg VSS mamcp_phase_oai22 wn=2 wp=4 lp=0.35
 Xp2a p2x p2y vg VSS mamcp_phase_inv wn=2 wp=6 lp=0.35
 Xp2b p2y P2 vg VSS mamcp_phase_inv wn=5 wp=16 lp=0.35
-Xp2r P2 p2r VSS mamcp_phase_rcdel l=28
-Xp2i p2r p2db vg VSS mamcp_phase_inv wn=2 wp=4 lp=0.35
-Xp2s p2y p2yr VSS mamcp_phase_rcdel l=25
-Xp2j p2yr p2d vg VSS mamcp_phase_inv wn=2 wp=4 lp=0.35
+Xp2r P2 p2r VSS mamcp_phase_rcdel l=44
+Xp2i p2r p2db vg VSS mamcp_phase_sense
+Xp2s p2y p2yr VSS mamcp_phase_rcdel l=42
+Xp2j p2yr p2d vg VSS mamcp_phase_sense
 Xg2g r2b p2db g2x vg VSS mamcp_phase_nor2 wn=0.5 wp=4 lp=0.35
 Xg2a g2x g2y vg VSS mamcp_phase_inv wn=1.5 wp=3 lp=0.35
 Xg2b g2y G2 vg VSS mamcp_phase_inv wn=2 wp=6 lp=0.35
-Xg2r G2 g2r VSS mamcp_phase_rcdel l=30
-Xg2i g2r g2db vg VSS mamcp_phase_inv wn=2 wp=4 lp=0.35
+Xg2r g2y g2r VSS mamcp_phase_rcdel l=44
+Xg2i g2r g2d vg VSS mamcp_phase_sense
+Xg2j g2d g2db vg VSS mamcp_phase_inv wn=1 wp=2 lp=0.35
 .ends mamcp_phase
 
 * Edge delay
-.subckt mamcp_phase_rcdel a y VSS l=60
+.subckt mamcp_phase_rcdel a y VSS l=44
 XR a y VSS sky130_fd_pr__res_high_po_0p35 l={l}
 XC y VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends mamcp_phase_rcdel
+
+* Threshold for a rising RC
+* The native pull-down puts the threshold near 0.35 VIN at ss and 0.5 VIN at ff, which offsets the slower gates at ss
+.subckt mamcp_phase_sense a y vp vn
+XMP y a vp vp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN y a vn vn sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends mamcp_phase_sense
 
 * Inverter
 .subckt mamcp_phase_inv a y vp vn wn=1 wp=2 lp=0.35
