@@ -96,6 +96,21 @@ let g1_width_ns = 1e9*wg1_5
 let g2_width_ns = 1e9*wg2_5
 let runt_ratio = min(min(min(wp1_1, wp1_l)/wp1_5, min(wp2_1, wp2_l)/wp2_5), min(min(wg1_1, wg1_l)/wg1_5, min(wg2_1, wg2_l)/wg2_5))
 
+* Look for glitches before the first pulse and after the last one
+meas tran tfirst when v(p1)=$&vh rise=1
+meas tran tlast when v(p2)=$&vh fall=last
+let ta = tfirst - 2n
+let tb = tlast + 2n
+meas tran pk1a max v(p1) from=0 to=$&ta
+meas tran pk2a max v(p2) from=0 to=$&ta
+meas tran pk3a max v(g1) from=0 to=$&ta
+meas tran pk4a max v(g2) from=0 to=$&ta
+meas tran pk1b max v(p1) from=$&tb to=4u
+meas tran pk2b max v(p2) from=$&tb to=4u
+meas tran pk3b max v(g1) from=$&tb to=4u
+meas tran pk4b max v(g2) from=$&tb to=4u
+let idle_peak_v = max(max(max(pk1a, pk2a), max(pk3a, pk4a)), max(max(pk1b, pk2b), max(pk3b, pk4b)))
+
 * Check the edges at the loads
 meas tran trp1 trig v(p1) val=$&vlo rise=5 targ v(p1) val=$&vhi rise=5
 meas tran tfp1 trig v(p1) val=$&vhi fall=5 targ v(p1) val=$&vlo fall=5
@@ -129,6 +144,7 @@ echo "max_gap_ns = $&max_gap_ns"
 echo "g1_width_ns = $&g1_width_ns"
 echo "g2_width_ns = $&g2_width_ns"
 echo "runt_ratio = $&runt_ratio"
+echo "idle_peak_v = $&idle_peak_v"
 echo "edge_max_ns = $&edge_max_ns"
 echo "iin_ua = $&iin_ua"
 echo "iidle_na = $&iidle_na"
