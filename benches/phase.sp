@@ -44,16 +44,16 @@ Cwg2 g2 0 20f
 
 .control
 set num_threads=1
-save p1 p2 g1 g2 vsrc i(vsup) xdut.clr
+save p1 p2 g1 g2 run vsrc i(vsup) xdut.clr
 tran 0.5n 4u
 rusage time
 
 * Read the thresholds from the supply
-let tstop_run = 700n
 meas tran vs find v(vsrc) at=1n
 let vh = vs/2
 let vlo = vs*0.1
 let vhi = vs*0.9
+meas tran tstop_run when v(run)=$&vh fall=1
 
 * Measure the gaps at the first and at the fifth pulse pair
 meas tran gpp_1 trig v(p1) val=$&vh fall=1 targ v(p2) val=$&vh rise=1
