@@ -1,4 +1,5 @@
 * mamcp on its board
+.include ../cells/mamcp_top.spice
 
 * supply through bond wire, ramped from vstart*vdd over tramp
 vsrc vsrc 0 pwl(0 {vstart*vdd} {tramp} {vdd})
