@@ -13,7 +13,7 @@ vpd pd_s 0 0
 set num_threads=1
 save v(vout) v(pg) v(vin)
 stop when v(pg) > 0.45
-tran 0.2n 25u
+tran 1n 25u
 meas tran vout_at_pg_v find v(vout) when v(pg)=0.45 rise=1
 .endc
 .end

@@ -10,7 +10,7 @@ vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 102n 0)
 set num_threads=1
 save v(vout) v(pg) v(pd)
 stop when v(pg) > 0.45
-tran 0.2n 15u
+tran 1n 15u
 meas tran vout_at_pg_v find v(vout) when v(pg)=0.45 rise=1
 .endc
 .end

@@ -9,7 +9,7 @@ vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 102n 0)
 set num_threads=1
 save v(vout) v(pg) v(pd)
 stop when v(pg) > 0.45
-tran 0.2n 25u
+tran 1n 25u
 meas tran t_pd when v(pd)=0.45 fall=1
 meas tran t_pg when v(pg)=0.45 rise=1
 meas tran t_2v when v(vout)=2.0 rise=1
