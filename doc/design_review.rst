@@ -38,12 +38,15 @@ First review
      - ``powerup`` (row c_pg_powerup) and the ``ctrl`` bench.
    * - The gate-drive budget bought 10 um switches, which leave VOUT near 1.5 V at ss_cold.
      - high
-     - Switches sized at ss_cold first (50 um), oscillator at 32 to 40 MHz at tt, gate drive measured.
+     - Switches sized at ss_cold first. The first core used 50 um switches at 36 MHz. The measured gate drive cost
+       about 130 uA from VIN at tt, so the pump clock is now half the oscillator (18 MHz at tt) with 40 pF flying
+       capacitors, which pays for 100 um switches.
      - Rows function and f on ``pump``.
    * - Stray capacitance of the stage nodes and of the metal3 bottom plates was missing from the input budget.
      - medium
      - ``cells/mamcp_top.spice`` adds 0.3 pF on each stage node and 0.9 % of each flying capacitor at each bottom
-       plate as wire loads.
+       plate as wire loads. A schematic run showed the keepers acting as further strays, which the halved clock
+       makes cheaper.
      - Row f on ``pump``.
    * - About 23 whole-circuit transients of 8 us each would take most of the CI time.
      - medium
