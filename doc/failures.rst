@@ -52,3 +52,82 @@ Overhead that scales with the clock
    Almost all of it scales with the clock, while the output resistance depends on f times C and on the switches. The
    clock is now halved and the flying capacitors doubled to 40 pF, and the charge saved pays for 100 um switches.
    The same bench gave 3.43 V at 58.6 % at tt, 2.86 V at ss_cold, 50 % at ff_hot, and 198 uA at no load.
+
+Bias and oscillator
+-------------------
+
+Start-up stalled at ss_cold
+   The first start-up device was an NMOS from PBIAS into NBIAS. With the loop off, PBIAS sits only about 0.3 V below
+   VIN, so the NMOS acted as a source follower and NBIAS stuck near 0.3 V at 0.9 V. A PMOS kick from VIN into NBIAS,
+   enabled by PD and the ready detector, starts the loop at every corner (``bias``).
+
+Ring three to six times off frequency
+   With the starving devices at the stage outputs, or as large single fingers, their drain and channel charge set
+   the delay rather than the bias current. Two-finger starving devices at the rails fixed it (``osc``).
+
+Frequency spread of 2.6 from ss to ff
+   Wide inverters (4.2/2.1 um) now let both halves conduct together for longer at ff, which slows the ring there,
+   while the delay at ss stays near the current limit. The oscillator gives 36.6 MHz at tt, 29.7 MHz at ss_cold
+   and 24.5 MHz at ff_hot (``osc``).
+
+Start-up kick length
+   A 1 um kick device gave 27 % overshoot at tt, 3 um took 1.56 us to start at ss_cold and 4 um did not start
+   there. The kick is 2 um long.
+
+Slow bias bench
+   A 0.2 ns step over the 104 us ramp forced about 520,000 time points, 3.5 CPU minutes a corner. A 2 ns step takes
+   about 30 s.
+
+Phase generator and sequencer
+-----------------------------
+
+lvt leakage of the phase drivers
+   lvt PMOS leak 172 nA/um at 0.35 um and ff_hot (27 at 0.5, 5.5 at 0.75 and 2.5 at 1 um), so the phase drivers would
+   leak about 6 uA in power-down. The phase logic sits on a rail gated by a 40/1 um PMOS header with 4 pF of
+   decoupling and NMOS clamps on its outputs, and the sequencer's pull-ups are 0.75 to 1 um long. A 0.35 um header
+   let the gated rail fall to 0.33 V, so the header is 1 um long.
+
+Start-up glitches on the phases
+   The outputs glitched to 0.7 V while the gated rail came up after RUN rose. The clamps now stay on until the first
+   synchronised enable, and the plate gates take an enable term that forces the idle state.
+
+Flip-flops dead at ss_cold
+   With 0.42/1 um pull-ups the phase flip-flops did not toggle at 0.9 V, because the clock edges took 13 ns.
+   0.75 um pull-ups and buffered outputs fixed it.
+
+Delay spread of three between ss and ff
+   Each RC delay was read by CMOS gates near threshold at 0.9 V, so a lag reached 7.6 ns at ss. Each RC is now read
+   on a rising edge by an inverter with a native pull-down, whose lower threshold at ss offsets the slower gates.
+   The spread is 1.6, and every gap stays within 1.15 to 2.46 ns over the corners and crossings (``phase``).
+
+Delay tap on a logic output
+   A delay taken straight from the OAI output slowed that gate and added 0.8 ns to the gap at ss. The taps now come
+   from the driver nodes.
+
+Seventeen clocks to RUN at ss_cold
+   The sequencer's clear was released through 0.42/1 um drivers, which took longer than half a clock at ss. 1/0.75 um
+   drivers on the reset nets restored sixteen (``ctrl``).
+
+Power-good comparator
+---------------------
+
+Power-down current through the input pair
+   Native devices conduct with 0.6 V on their gates, so holding both first-stage nodes in power-down made a path
+   through the pair (2.3 uA). Only one first-stage output is now held, and nothing else reaches the pair.
+
+lvt PMOS leakage in the second stage
+   At 0.5 um the second stage's lvt PMOS leaked more than its sink current at ff_hot, and CMP went wrong. The lvt
+   devices are at least 1 um long, with a header and a keeper.
+
+Wrong start-up decision
+   While ICMP ramped up, one comparator node fell faster than the load mirror turned on, CMP went high with VOUT
+   between the thresholds, and the hysteresis latched it. The node now carries 0.5 pF, so that it falls slower than
+   the mirror gate, and the first stage is preset in power-down (``pgth``, ``cmp_after_pd``).
+
+Low gain at ss_cold
+   A plain PMOS-diode load left the native pair no drain headroom at 0.9 V and 0 C. The gain was about 1 and the
+   threshold moved to 2.7 V. A native follower now lifts the load mirror.
+
+Model limits
+   nfet_05v0_nvt at 1/25 um and nfet_01v8 at 20 um length have no model at some corners, so the comparator uses native
+   devices of at most 16 um and three stacked 8 um NMOS for its keeper.
