@@ -40,7 +40,5 @@ set num_threads=1
 save vout vin vsrc#branch xcore.n1 xcore.n2 xcore.n3 xcore.vh xcore.k1 xcore.k2 xcore.k3 xcore.k4 xcore.b1 xcore.b2 xcore.gl1 xcore.gl2 xcore.gh1 xcore.q1 xcore.q3 p1 p2 g1 g2 @m.xcore.xs1.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs2.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs3.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs4.xs.msky130_fd_pr__pfet_g5v0d10v5[id]
 run
 write core.raw
-let iin_ua = -iin_avg*1e6
-print iin_ua
 .endc
 .end

@@ -10,13 +10,22 @@ set num_threads=1
 save v(vout) v(pg) v(pd)
 stop when v(pg) > 0.45
 tran 1n 25u
+write wake.raw
 meas tran t_pd when v(pd)=0.45 fall=1
-meas tran t_pg when v(pg)=0.45 rise=1
+meas tran vout_max max v(vout)
 meas tran t_2v when v(vout)=2.0 rise=1
-meas tran vout_at_pg_v find v(vout) when v(pg)=0.45 rise=1
-let t_pg_us = (t_pg - t_pd)*1e6
 let t_2v_us = (t_2v - t_pd)*1e6
-print t_pg_us
 print t_2v_us
+
+* Measure power-good only where it rose, so that a run without it prints no PG figure rather than a stale one.
+meas tran pg_max max v(pg)
+if pg_max > 0.45
+  meas tran t_pg when v(pg)=0.45 rise=1
+  meas tran vout_at_pg_v find v(vout) when v(pg)=0.45 rise=1
+  let t_pg_us = (t_pg - t_pd)*1e6
+  print t_pg_us
+else
+  echo "power-good never rose"
+end
 .endc
 .end
