@@ -27,6 +27,7 @@ XMCB icmpdb icmpdb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 
 set num_threads=1
 save v(pda) v(supa) v(clka) i(VSUPA) i(VICMPA) i(VICMPB)
 tran 2n 104u
+rusage time
 
 * wake: final current and start time
 meas tran vsup find v(supa) at=0.4u

@@ -9,6 +9,7 @@ vpd pd_s 0 {vdd}
 set num_threads=1
 save i(vsrc)
 tran 1n 3u
+rusage time
 meas tran iin avg i(vsrc) from=2u to=3u
 let iin_ua = -iin*1e6
 print iin_ua

@@ -33,6 +33,7 @@ XDUT vin 0 pd vout vref icmp cmp mamcp_pg
 set num_threads=1
 save v(vin) v(vout) v(cmp) i(Vsup) i(Vout)
 tran 20n 430u
+rusage time
 
 echo "measuring the supply in power-down, with CMP low and with CMP high"
 meas tran vin_avg avg v(vin) from=1u to=4u

@@ -14,6 +14,7 @@ set num_threads=1
 save v(vout) v(pg) v(vin)
 stop when v(pg) > 0.45
 tran 1n 25u
+rusage time
 meas tran vout_at_pg_v find v(vout) when v(pg)=0.45 rise=1
 .endc
 .end

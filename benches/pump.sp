@@ -12,6 +12,7 @@ save v(vout) i(vsrc) i(vsense) v(xtop.p1) v(vin) v(xtop.xcore.n1) v(xtop.xcore.n
 + @m.xtop.xcore.xs1.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xtop.xcore.xs2.xs.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xtop.xcore.xs3.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xtop.xcore.xs4.xs.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 1n 5.5u
+rusage time
 write pump.raw
 .endc
 .end

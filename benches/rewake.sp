@@ -11,6 +11,7 @@ set num_threads=1
 save v(vout) v(pg) v(pd)
 stop when v(pg) > 0.45
 tran 1n 15u
+rusage time
 meas tran vout_at_pg_v find v(vout) when v(pg)=0.45 rise=1
 .endc
 .end

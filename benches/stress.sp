@@ -8,6 +8,7 @@ vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 102n 0)
 .control
 set num_threads=1
 tran 1n 6u
+rusage time
 write stress.raw
 .endc
 .end

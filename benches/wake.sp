@@ -10,6 +10,7 @@ set num_threads=1
 save v(vout) v(pg) v(pd)
 stop when v(pg) > 0.45
 tran 1n 25u
+rusage time
 write wake.raw
 meas tran t_pd when v(pd)=0.45 fall=1
 meas tran vout_max max v(vout)

@@ -70,8 +70,8 @@ XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd
 XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 * 20 um: follows a VIN step of TO within two gaps at ss_cold
 XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* 0.8 pF: about four times the switch gate, because a larger one costs more in the keeper than it adds in drive
-XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 0.34 pF: about one and a half times the switch gate, because a larger one costs more in keeper tracking and VH load than it adds in drive
+XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 .ends
 
 .subckt mamcp_core VIN VSS RUN P1 P2 G1 G2 VOUT

@@ -131,3 +131,10 @@ Low gain at ss_cold
 Model limits
    nfet_05v0_nvt at 1/25 um and nfet_01v8 at 20 um length have no model at some corners, so the comparator uses native
    devices of at most 16 um and three stacked 8 um NMOS for its keeper.
+
+Boost capacitor too large after the clock was halved
+   With 0.8 pF boost capacitors the whole circuit drew 236 uA at no load (``pump``, tt), against the 220 uA of row f.
+   A smaller boost capacitor loads VH less and lets the keepers track faster, so ss_cold improved as well. On the
+   ``core`` bench 0.45 pF gave the most VOUT at ss_cold and 0.34 pF gave 23 uA less at no load, for 13 mV less.
+   The core uses 0.34 pF. The whole circuit then gave 221 uA at tt with no load, 2.81 V at ss_cold and 0.9 V, and
+   56.1 % at ff_hot.
