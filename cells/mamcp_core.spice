@@ -68,8 +68,8 @@ XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd
 .subckt mamcp_core_cts FROM TO GATE LINE KEEP
 * 100 um: the kick leaves only about 0.3 V of overdrive at ss_cold
 XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-* 20 um: follows a VIN step of TO within two gaps at ss_cold
-XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* 14 um: follows a VIN step of TO within two gaps at ss_cold
+XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 * 0.34 pF: about one and a half times the switch gate, because a larger one costs more in keeper tracking and VH load than it adds in drive
 XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 .ends
@@ -96,10 +96,11 @@ XF2 N2 B2 mamcp_core_fly
 XF3 N3 B3 mamcp_core_fly
 
 * gate rail VH from its own doubler
-XIX BX B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNX BX B2 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIY BY B1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNY BY B1 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The doubler plates are driven from the slow pump plates, so small inverters keep their shoot-through low.
+XIX BX B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNX BX B2 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIY BY B1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNY BY B1 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCX1 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX2 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX3 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
