@@ -138,3 +138,9 @@ Boost capacitor too large after the clock was halved
    ``core`` bench 0.45 pF gave the most VOUT at ss_cold and 0.34 pF gave 23 uA less at no load, for 13 mV less.
    The core uses 0.34 pF. The whole circuit then gave 221 uA at tt with no load, 2.81 V at ss_cold and 0.9 V, and
    56.1 % at ff_hot.
+
+Shoot-through in the VH doubler's plate inverters
+   The inverters that drive the doubler's bottom plates take their inputs from the pump plates, whose edges are slow,
+   so most of their current was shoot-through. Halving them saved 17 uA at no load on the ``core`` bench and raised
+   VOUT at ss_cold, while a quarter size let VH fall to 1.45 V at ss_cold and VOUT to 2.77 V. The keepers were also
+   narrowed to 14 um, which the smaller boost capacitor allows.
