@@ -8,17 +8,29 @@ vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 102n 0)
 .control
 set num_threads=1
 save v(vout) v(pg) v(pd)
+* Stop when PG rises, or at 10.2 us, past the time that PG is allowed. Resume only while VOUT has not yet reached 2 V,
+* up to 20.1 us, the time that reaching 2 V is allowed.
 stop when v(pg) > 0.45
-tran 1n 25u
+stop when time > 10.2u
+tran 1n 20.1u
+meas tran vout_sofar max v(vout)
+if vout_sofar < 2.0
+  stop when v(vout) > 2.0
+  resume
+end
 rusage time
 write wake.raw
 meas tran t_pd when v(pd)=0.45 fall=1
 meas tran vout_max max v(vout)
-meas tran t_2v when v(vout)=2.0 rise=1
-let t_2v_us = (t_2v - t_pd)*1e6
-print t_2v_us
+if vout_max > 2.0
+  meas tran t_2v when v(vout)=2.0 rise=1
+  let t_2v_us = (t_2v - t_pd)*1e6
+  print t_2v_us
+else
+  echo "VOUT never reached 2 V"
+end
 
-* Measure power-good only where it rose, so that a run without it prints no PG figure rather than a stale one.
+* Measure each event only where it happened, so that a run without it prints no figure rather than a stale one.
 meas tran pg_max max v(pg)
 if pg_max > 0.45
   meas tran t_pg when v(pg)=0.45 rise=1
