@@ -59,7 +59,82 @@ only once RUN is high, so PG never rises on the falling threshold after a short 
 
 The pump runs at half the oscillator frequency, about 18 MHz at typical, 15 MHz at ss_cold and 12 MHz at ff_hot.
 
-RESULTS
+Performance
+-----------
+
+Every figure in this section comes from one ``signoff run signoff/mamcp.toml`` on schematic netlists (no block is
+drawn yet), with the wire loads, strays and substrate PNPs of ``cells/mamcp_top.spice``. The pump figures are the
+``pump`` bench's, averaged over whole clock periods by ``mamcp/pump_post.py``.
+
+.. list-table:: Steady state at 1.0 V input and 100 uA (``pump``)
+   :header-rows: 1
+
+   * - Corner
+     - VOUT
+     - Input current
+     - Efficiency
+     - Ripple
+     - Pump clock
+   * - tt
+     - 3.43 V
+     - 591 uA
+     - 58.0 %
+     - 45 mV
+     - 18.1 MHz
+   * - ss_cold
+     - 3.41 V
+     - 562 uA
+     - 60.7 %
+     - 44 mV
+     - 16.0 MHz
+   * - ff_hot
+     - 3.31 V
+     - 578 uA
+     - 57.2 %
+     - 69 mV
+     - 14.0 MHz
+
+At 0.9 V input and 100 uA VOUT is 2.93 V at tt, 2.81 V at ss_cold and 2.93 V at ff_hot. With no load at tt the macro
+draws 211 uA and VOUT sits at 3.92 V. No switch returned more than 0.03 % of the load charge per period at any
+corner. In power-down at ff_hot and 1.1 V it draws 1.21 uA.
+
+.. figure:: wake_tt.png
+
+   Wake-up at tt with 100 uA (``wake``, schematic). PD falls at 0.1 us, RUN rises near 1.2 us, and PG rises at
+   4.9 us with VOUT at 3.02 V. The comparator's response to a fast VOUT ramp takes most of the time between the
+   threshold crossing and PG.
+
+.. figure:: ripple_tt.png
+
+   VOUT over three pump periods at tt with 100 uA (``pump``, schematic). S4 feeds the output during P1 only.
+
+.. list-table:: Wake-up and power-good (``wake``, ``pgth``, ``powerup``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - PD falling to PG rising, 1.0 V, 100 uA
+     - 4.82 us
+     - 7.56 us
+     - 4.23 us
+   * - PD falling to VOUT at 2.0 V, 0.9 V, 20 uA
+     - 2.69 us
+     - 4.75 us
+     - 2.12 us
+   * - PG rising threshold, 30 mismatch samples
+     - 2.518 to 2.575 V
+     -
+     -
+
+Simulation time
+---------------
+
+Each whole-circuit bench runs one ngspice thread. The analysis times at tt from the same run are 239 s for
+``pump`` at 1.0 V and 100 uA, 286 s with no load, 221 s for ``wake`` at 1.0 V, 277 s for ``powerup``, 197 s for
+``rewake`` and 242 s for ``stress`` (ff_hot). The block benches are shorter: 45 s for ``bias`` and 7 s for one
+``pgth`` sample. The whole sign-off run took 24 minutes on 8 cores.
 
 Area
 ----
