@@ -100,13 +100,13 @@ corner. In power-down at ff_hot and 1.1 V it draws 1.21 uA.
 
 .. figure:: wake_tt.png
 
-   Wake-up at tt with 100 uA (``wake``, schematic). PD falls at 0.1 us, RUN rises near 1.2 us, and PG rises at
+   Wake-up at tt with 100 uA (``wake``, schematic, drawn by ``python3 -m mamcp.plots wake`` from its run folder). PD falls at 0.1 us, RUN rises near 1.2 us, and PG rises at
    4.9 us with VOUT at 3.02 V. The comparator's response to a fast VOUT ramp takes most of the time between the
    threshold crossing and PG.
 
 .. figure:: ripple_tt.png
 
-   VOUT over three pump periods at tt with 100 uA (``pump``, schematic). S4 feeds the output during P1 only.
+   VOUT over three pump periods at tt with 100 uA (``pump``, schematic, drawn by ``python3 -m mamcp.plots ripple``). S4 feeds the output during P1 only.
 
 .. list-table:: Wake-up and power-good (``wake``, ``pgth``, ``powerup``)
    :header-rows: 1
