@@ -64,7 +64,7 @@ XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd
 .ends
 
 * charge-transfer switch with its gate kick and keeper
-* FROM to TO, n-well on TO; the keeper ties the gate to TO while KEEP is low
+* FROM to TO with its n-well on TO, and a keeper that ties the gate to TO while KEEP is low
 .subckt mamcp_core_cts FROM TO GATE LINE KEEP
 * 100 um: the kick leaves only about 0.3 V of overdrive at ss_cold
 XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4

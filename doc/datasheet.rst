@@ -4,7 +4,7 @@ mamcp datasheet
 mamcp boosts a thermoelectric generator's 0.9 to 1.1 V into at least 2.7 V at 100 uA, with every capacitor on the
 die. A three-stage Dickson pump on 40 pF MIM flying capacitors does the boosting. Its four charge-transfer switches
 are 5 V PMOS devices, each in an n-well tied to the node that it charges. Each switch gate is kicked down through a
-0.8 pF boost capacitor by a gate line that swings 0 to VH, where VH is about 2 VIN from a small cross-coupled
+0.34 pF boost capacitor by a gate line that swings 0 to VH, where VH is about 2 VIN from a small cross-coupled
 doubler. Outside its own window each gate is tied to its well by a keeper, so that every switch is off before either
 of its plates moves.
 

@@ -17,8 +17,8 @@ Keepers that cannot reach their stage node
 Keeper tracking charge acts as a stray on each stage node
    With a 0.8 pF boost capacitor the core drew 323 uA at no load (``core``, tt, ideal phases). Each time a gate
    follows its node by VIN, the boost capacitor and the gate move that charge to and from the stage node, like a
-   stray of about 0.9 pF. The boost capacitor is now 0.4 pF, which gave 294 uA and a higher VOUT. Row f is still
-   missed and stays in ``signoff/pending``.
+   stray of about 0.9 pF. A 0.4 pF boost capacitor gave 294 uA and a higher VOUT. The later entries below brought
+   the whole circuit within row f.
 
 Slow keepers at ss_cold
    With 4 um keepers the gates had not reached their stage node when the kick came at ss_cold, and VOUT was 2.49 V
