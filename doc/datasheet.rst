@@ -134,7 +134,8 @@ Simulation time
 Each whole-circuit bench runs one ngspice thread. The analysis times at tt from the same run are 239 s for
 ``pump`` at 1.0 V and 100 uA, 286 s with no load, 221 s for ``wake`` at 1.0 V, 277 s for ``powerup``, 197 s for
 ``rewake`` and 242 s for ``stress`` (ff_hot). The block benches are shorter: 45 s for ``bias`` and 7 s for one
-``pgth`` sample. The whole sign-off run took 24 minutes on 8 cores.
+``pgth`` sample. The spec check of that run took 24 minutes on 8 cores. Since the ``wake`` bench stops once its
+figures are decided, the same check in ``.ci/run`` on a clean clone took 16 minutes, with the same worst figures.
 
 Area
 ----
