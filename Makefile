@@ -5,10 +5,22 @@ SIGNOFF ?= signoff
 CONFIG = signoff/mamcp.toml
 BENCH ?= pump
 CORNER ?= tt
+VENV = build/venv
 
-.PHONY: all lock test bench signoff clean
+# Put the project's own Python first, so that every bench's measurement script finds numpy.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv lock test bench signoff clean
 
 all: test
+
+# build the Python environment from requirements.txt
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
 
 # copy the locked limits from the shared lock
 lock:
@@ -16,15 +28,15 @@ lock:
 	$(SIGNOFF) lock
 
 # unit tests of the measurement code
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	python -m pytest -q tests
 
 # one bench at one corner
-bench:
+bench: venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole sign-off, every configuration
-signoff:
+signoff: venv
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
