@@ -46,6 +46,24 @@ def mean(time, signal, begin, end):
     return np.trapezoid(values, points) / (end - begin)
 
 
+def settled_mean(time, signal, edges, end, periods, tolerance):
+    """Mean over the last whole periods before end, once it agrees with the mean over as many periods before them.
+
+    Returns (mean, drift), drift being the later mean less the earlier one, and fails while the drift is larger than
+    tolerance, because a signal that still moves gives a steady-state figure that depends on the run length.
+    """
+    edges = np.asarray(edges, float)
+    before = edges[edges <= end * (1 + 1e-12)]
+    if periods < 1 or before.size < 2 * periods + 1:
+        raise MeasureError(f"two windows of {periods} whole periods are wanted, and {max(before.size - 1, 0)} periods are there")
+    first, middle, last = before[-2 * periods - 1], before[-periods - 1], before[-1]
+    later = mean(time, signal, middle, last)
+    drift = later - mean(time, signal, first, middle)
+    if abs(drift) > tolerance:
+        raise MeasureError(f"not settled: the mean moved by {drift * 1e3:.1f} mV over the last {periods} periods")
+    return later, drift
+
+
 def ripple(time, signal, begin, end):
     """Peak-to-peak of the signal between begin and end."""
     _, values = _inside(time, signal, begin, end)

@@ -10,6 +10,7 @@ import numpy as np
 from mamcp import measure, rawfile
 
 AVERAGE_SECONDS = 1e-6
+SETTLED_VOLTS = 5e-3
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 SWITCHES = {"s1": ("v(vin)", "v(xtop.xcore.n1)"), "s2": ("v(xtop.xcore.n1)", "v(xtop.xcore.n2)"),
             "s3": ("v(xtop.xcore.n2)", "v(xtop.xcore.n3)"), "s4": ("v(xtop.xcore.n3)", "v(vout)")}
@@ -44,13 +45,14 @@ def figures(vectors, vdd, iload):
         raise measure.MeasureError("the plate phase P1 never switched")
     period = np.median(np.diff(edges[-20:]))
     periods = max(1, int(AVERAGE_SECONDS / period))
-    begin, end = measure.window(edges, edges[-1] - periods * period * 1.001, periods)
+    vout, drift = measure.settled_mean(time, vectors["v(vout)"], edges, edges[-1], periods, SETTLED_VOLTS)
+    begin, end = edges[-periods - 1], edges[-1]
 
-    vout = measure.mean(time, vectors["v(vout)"], begin, end)
     iout = measure.mean(time, vectors["i(vsense)"], begin, end)
     source = measure.mean(time, vectors["i(vsrc)"], begin, end)
     found = {
         "vout_mean_v": vout,
+        "vout_drift_mv": drift * 1e3,
         "iin_ua": -source * 1e6,
         "iout_ua": iout * 1e6,
         "ripple_mv": measure.ripple(time, vectors["v(vout)"], begin, end) * 1e3,
@@ -60,19 +62,22 @@ def figures(vectors, vdd, iload):
     if iload > 0:
         found["efficiency_pct"] = measure.efficiency(vout, iout, vdd, source)
         charge_per_period = iload * (end - begin) / periods
+        if not any(name.startswith("i(@m.xtop.xcore.") for name in vectors):
+            print("backward charge not measured: the core in this run has no switch devices by their schematic names")
+            return found
         for switch in SWITCHES:
             backward = measure.negative_charge(time, switch_current(vectors, switch), begin, end) / periods
             found[f"backward_{switch}_pct"] = 100 * backward / charge_per_period
     return found
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    print(f"reading {folder / 'pump.raw'}")
+def main(arguments):
+    raw = Path(os.environ.get("SIGNOFF_DIR", "."), arguments[0] if arguments else "pump.raw")
+    print(f"reading {raw}")
     try:
         vdd = spice_number(os.environ["SIGNOFF_VDD"])
         iload = spice_number(os.environ.get("SIGNOFF_ILOAD", "0"))
-        found = figures(rawfile.read(folder / "pump.raw"), vdd, iload)
+        found = figures(rawfile.read(raw), vdd, iload)
     except (OSError, KeyError, rawfile.RawError, measure.MeasureError) as error:
         print(f"pump measurement failed: {error}")
         return 1
@@ -82,4 +87,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -53,6 +53,29 @@ def test_window_wants_whole_periods():
         measure.window(edges, 0.5 * PERIOD, 4)
 
 
+def settling(tau, length=4e-6):
+    """A 3.0 V output that rises from 2.8 V with time constant tau, with 20 mV of 50 ns ripple on it."""
+    time = np.linspace(0, length, 40001)
+    signal = 3.0 - 0.2 * np.exp(-time / tau) + 0.02 * ((time % 50e-9) < 25e-9)
+    return time, signal, 50e-9 * np.arange(int(length / 50e-9) + 1)
+
+
+def test_settled_mean_of_a_settled_output():
+    time, signal, edges = settling(0.2e-6)
+    value, drift = measure.settled_mean(time, signal, edges, edges[-1], 20, 5e-3)
+    assert value == pytest.approx(3.01, abs=1e-4)
+    assert abs(drift) < 1e-4
+
+
+def test_settled_mean_refuses_a_moving_output():
+    # With a 2 us time constant the means over 2 to 3 us and 3 to 4 us differ by 22.8 mV, rising.
+    time, signal, edges = settling(2e-6)
+    with pytest.raises(measure.MeasureError, match="not settled: the mean moved by 22.8 mV"):
+        measure.settled_mean(time, signal, edges, edges[-1], 20, 5e-3)
+    with pytest.raises(measure.MeasureError, match="periods"):
+        measure.settled_mean(time, signal, edges, 1.5e-6, 20, 5e-3)
+
+
 def test_negative_charge_counts_only_reverse_current():
     time = np.linspace(0, 4e-9, 401)
     current = np.where(time < 1e-9, -2e-3, 1e-3)
