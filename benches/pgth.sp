@@ -18,8 +18,8 @@ Xbias vin 0 pd nbias pbias icmp rdy mamcp_bias
 Xosc vin 0 vin nbias pbias clk mamcp_osc
 Cclk clk 0 20f
 
-* VOUT: 2.5 V during the wake-up check, then 2.2 V to 2.75 V and back at 2.75 mV/us
-Vout vos 0 PWL(0 2.5 25u 2.5 30u 2.2 230u 2.75 430u 2.2)
+* VOUT: 2.5 V during the wake-up check, 2.2 V to 2.75 V and back at 2.75 mV/us, then a 10 ns step to 2.65 V
+Vout vos 0 PWL(0 2.5 25u 2.5 30u 2.2 230u 2.75 430u 2.2 440u 2.2 440.01u 2.65)
 Rout vos vout 1k
 
 * Flip-flop input, about 10 fF, on its own supply
@@ -32,7 +32,7 @@ XDUT vin 0 pd vout vref icmp cmp mamcp_pg
 .control
 set num_threads=1
 save v(vin) v(vout) v(cmp) i(Vsup) i(Vout)
-tran 20n 430u
+tran 20n 450u
 rusage time
 
 echo "measuring the supply in power-down, with CMP low and with CMP high"
@@ -51,10 +51,15 @@ meas tran vout_at_rise_v find v(vout) when v(cmp)=$&vhalf rise=1 from=30u
 meas tran vout_at_fall_v find v(vout) when v(cmp)=$&vhalf fall=1 from=30u
 meas tran iout find i(Vout) when v(vout)=2.55 rise=1 from=30u
 
+echo "timing CMP after a step through the rising threshold"
+meas tran t_cross when v(vout)=$&vout_at_rise_v rise=1 from=435u
+meas tran t_cmp when v(cmp)=$&vhalf rise=1 from=435u
+let cmp_delay_us = (t_cmp - t_cross)*1e6
+
 let hysteresis_mv = (vout_at_rise_v - vout_at_fall_v)*1000
 let iin_ua = -1e6*((iin_low lt iin_high)*iin_low + (iin_low ge iin_high)*iin_high)
 let iin_pd_ua = -iin_pd*1e6
 let iout_ua = -iout*1e6
-print cmp_after_pd hysteresis_mv iin_ua iin_pd_ua iout_ua
+print cmp_after_pd hysteresis_mv iin_ua iin_pd_ua iout_ua cmp_delay_us
 .endc
 .end
