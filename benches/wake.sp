@@ -7,7 +7,7 @@ vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 102n 0)
 
 .control
 set num_threads=1
-save v(vout) v(pg) v(pd)
+save v(vout) v(pg) v(pd) i(vsub)
 * Stop when PG rises, or at 10.2 us, past the time that PG is allowed. Resume only while VOUT has not yet reached 2 V,
 * up to 20.1 us, the time that reaching 2 V is allowed.
 stop when v(pg) > 0.45
@@ -22,6 +22,9 @@ rusage time
 write wake.raw
 meas tran t_pd when v(pd)=0.45 fall=1
 meas tran vout_max max v(vout)
+meas tran q_sub integ i(vsub) from=$&t_pd
+let substrate_charge_pc = q_sub*1e12
+print substrate_charge_pc
 if vout_max > 2.0
   meas tran t_2v when v(vout)=2.0 rise=1
   let t_2v_us = (t_2v - t_pd)*1e6
