@@ -67,7 +67,8 @@ XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd
 * FROM to TO with its n-well on TO, and a keeper that ties the gate to TO while KEEP is low
 .subckt mamcp_core_cts FROM TO GATE LINE KEEP
 * 100 um: the kick leaves only about 0.3 V of overdrive at ss_cold
-XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* The FROM junction is left out here, because the benches model it as the emitter of the substrate PNP
+XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=0 as=15.95 pd=0 ps=116.4
 * 14 um: follows a VIN step of TO within two gaps at ss_cold
 XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 * 0.34 pF: about one and a half times the switch gate, because a larger one costs more in keeper tracking and VH load than it adds in drive
