@@ -1,17 +1,19 @@
 mamcp pump, steady state
 .param vdd=1.0 iload=100u vref=0.6 vstart=1 tramp=1n tload=2.5u
+.param vout0={5*vdd-1.1-iload*4.9k}
 .include macro.inc
 
 * wake from power-down, then load once the pump runs
 vpd pd_s 0 pwl(0 {vdd} 50n {vdd} 52n 0)
-.ic v(vout)=3.3
+* Start VOUT, the stage nodes and VH near their final levels, because one mode settles in about 3 us at ss_cold.
+.ic v(vout)={vout0} v(xtop.xcore.vh)={1.8*vdd}
++ v(xtop.xcore.n1)={vdd+(vout0-vdd)*0.5/3-vdd/2} v(xtop.xcore.n2)={vdd+(vout0-vdd)*1.5/3-vdd/2}
++ v(xtop.xcore.n3)={vdd+(vout0-vdd)*2.5/3-vdd/2}
 
 .control
 set num_threads=1
 save v(vout) i(vsrc) i(vsense) v(xtop.p1) v(vin) v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.xcore.n3)
-+ @m.xtop.xcore.xs1.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xtop.xcore.xs2.xs.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xtop.xcore.xs3.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xtop.xcore.xs4.xs.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 1n 5.5u
+tran 1n 10u
 rusage time
 write pump.raw
 .endc

@@ -13,7 +13,8 @@ XP4 OUT C VIN VIN sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=10 ad=17.4 as=20.8
 XN4 OUT C VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 .ends
 
-* flying capacitor, 40 pF in twenty-two 30 um units
+* flying capacitor, 50 pF in twenty-eight 30 um units
+* 28 units hold VOUT at 0.9 V and ss_cold, where low MIM density and the slow clock raise the loss term 3 IL/(f C)
 .subckt mamcp_core_fly TOP BOTTOM
 XC1 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -37,6 +38,12 @@ XC19 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC20 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC21 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC22 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC23 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC24 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC25 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC26 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC27 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC28 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends
 
 * gate-phase level shifter, GH = G and GL = not G, both swinging 0 to VH
