@@ -10,7 +10,7 @@ VENV = build/venv
 # Put the project's own Python first, so that every bench's measurement script finds numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock test bench signoff clean
+.PHONY: all venv lock layout test bench signoff clean
 
 all: test
 
@@ -21,6 +21,13 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q -r requirements.txt
 	touch $@
+
+# draw the pump core in Magic from its script
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/layout/mamcp_core.tcl > magic.log 2>&1
+	test -s build/layout/mamcp_core.gds
 
 # copy the locked limits from the shared lock
 lock:
@@ -36,7 +43,7 @@ bench: venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole sign-off, every configuration
-signoff: venv
+signoff: venv layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done

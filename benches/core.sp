@@ -1,44 +1,48 @@
-mamcp core with bench phases
-.param vdd=1.0 iload=100u period=56n gap=2n lead=3n vout0=3.4 tavg=2u
+mamcp core on the phase generator
+.param vdd=1.0 iload=100u vout0=3.2 period=35.7n tload=1u
+.param vh0={1.8*vdd}
+.include ../cells/mamcp_phase.spice
 
 * supply through bond wire
 vsrc vsrc 0 {vdd}
 rvin vsrc vin_l 1
 lvin vin_l vin 2n
 
-* plate and gate phases
-vp1 p1 0 pulse(0 {vdd} 0 0.3n 0.3n {period/2-gap-0.3n} {period})
-vp2 p2 0 pulse(0 {vdd} {period/2} 0.3n 0.3n {period/2-gap-0.3n} {period})
-vg1 g1 0 pulse(0 {vdd} {lead} 0.3n 0.3n {period/2-gap-2*lead-0.3n} {period})
-vg2 g2 0 pulse(0 {vdd} {period/2+lead} 0.3n 0.3n {period/2-gap-2*lead-0.3n} {period})
+* Clock at twice the slowest pump clock of the whole circuit at 1.0 V (ff_hot), into the phase generator, whose
+* final drivers, gaps and edges the core sees in the whole circuit
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
+rclk clk_s clk 1k
+vrun run_s 0 pwl(0 0 50n 0 52n {vdd})
+rrun run_s run 1k
 
-xcore vin 0 run p1 p2 g1 g2 vout mamcp_core
-vrun run 0 {vdd}
+* core with the top level's wire loads
+.subckt core_board VIN CLK RUN VOUT
+xphase VIN 0 CLK RUN P1 P2 G1 G2 mamcp_phase
+cp1 P1 0 60f
+cp2 P2 0 60f
+cg1 G1 0 30f
+cg2 G2 0 30f
+xcore VIN 0 RUN P1 P2 G1 G2 VOUT mamcp_core
+.ends
+xtop vin clk run vout core_board
+.include substrate.inc
+.include core_schematic.inc
 
-* estimated strays
-cn1 xcore.n1 0 0.3p
-cn2 xcore.n2 0 0.3p
-cn3 xcore.n3 0 0.3p
-cb1 xcore.b1 0 0.36p
-cb2 xcore.b2 0 0.36p
-cb3 xcore.b3 0 0.36p
-
-* output load
+* output capacitor and load, on once the phases and the gate rail run
 cout vout 0 100p
-bload vout 0 i={iload*min(1, max(v(vout), 0)/0.2)}
+vsense vout vload 0
+bload vload 0 i={iload}*min(1, max(v(vload), 0)/0.2)*u(time-{tload})
 
-.ic v(vout)={vout0} v(xcore.vh)={2*vdd} v(xcore.n1)={1.5*vdd} v(xcore.n2)={2.5*vdd} v(xcore.n3)={3.5*vdd}
-
-.meas tran vout_mean_v avg v(vout) from={tavg} to={tavg+0.996u}
-.meas tran iin_avg avg i(vsrc) from={tavg} to={tavg+0.996u}
-.meas tran vh_v avg v(xcore.vh) from={tavg} to={tavg+0.996u}
-
-.tran 0.1n {tavg+1u}
+* Start the stage nodes at their low levels for the preset VOUT, with the losses spread evenly over the switches.
+.ic v(vout)={vout0} v(xtop.xcore.vh)={vh0}
++ v(xtop.xcore.n1)={vdd+(vout0-vdd)*0.5/3-vdd/2} v(xtop.xcore.n2)={vdd+(vout0-vdd)*1.5/3-vdd/2}
++ v(xtop.xcore.n3)={vdd+(vout0-vdd)*2.5/3-vdd/2}
 
 .control
 set num_threads=1
-save vout vin vsrc#branch xcore.n1 xcore.n2 xcore.n3 xcore.vh xcore.k1 xcore.k2 xcore.k3 xcore.k4 xcore.b1 xcore.b2 xcore.gl1 xcore.gl2 xcore.gh1 xcore.q1 xcore.q3 p1 p2 g1 g2 @m.xcore.xs1.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs2.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs3.xs.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcore.xs4.xs.msky130_fd_pr__pfet_g5v0d10v5[id]
-run
+save v(vout) i(vsrc) i(vsense) v(xtop.p1) v(vin) v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.xcore.n3)
+tran 1n 6.5u
+rusage time
 write core.raw
 .endc
 .end

@@ -1,0 +1,359 @@
+# Pump core layout
+
+set layout_folder [file dirname [file normalize [info script]]]
+foreach part {core_caps core_switch core_drive} {
+    source [file join $layout_folder $part.tcl]
+}
+
+namespace eval core {
+    # flying-capacitor units, as in the schematic
+    variable fly_units 28
+
+    # device row, left to right, with 20 um gaps for the pin stubs
+    variable x
+    array set x {
+        plate1 20 s1 71.56 shift1 116.81 s2 168.43 plate2 213.68 shift2 265.24 keep 316.86
+        s3 357.58 plate3 402.83 s4 454.39 foot 499.64 doubler 547.83
+        fly1 40 fly2 190 fly3 340 decap 547.83
+    }
+    variable fly_y 50
+    variable decap_y 130
+
+    # channel tracks below the row: layer, bottom and top
+    variable track
+    array set track {
+        VSS {metal2 -6 -2} VIN {metal3 -14 -10} VSSD {metal3 -21 -17} VH {metal3 -25 -23}
+        GL1 {metal3 -28.5 -27} GL2 {metal3 -31.5 -30} GH1 {metal3 -34 -33} GH2 {metal3 -37 -36}
+        Q1 {metal3 -40 -39} Q3 {metal3 -43 -42} B1 {metal3 -46 -45} B2 {metal3 -49 -48} P1 {metal3 -52 -51}
+    }
+    variable left -4
+    variable right 700
+
+    # stage-node links over the row, on metal4
+    variable link_y {40 48}
+}
+
+# Paint one rectangle in um
+proc core::rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Stack metals and vias over a pad, from one metal level to another
+proc core::stack {low high x1 y1 x2 y2} {
+    set cuts {via1 via2 via3 via4}
+    for {set level $low} {$level <= $high} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        rect [lindex $cuts [expr {$level - 1}]] [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    }
+}
+
+# Label a net on a shape of the top cell, as a port if asked
+proc core::name {net layer x1 y1 x2 y2 {port 0}} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $net FreeSans 1um 0 0 0 c $layer
+    if {$port} {
+        port make
+    }
+}
+
+# Place a part with its lower-left corner at (x, y)
+proc core::place {cell instance x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell
+    identify $instance
+    select clear
+}
+
+# Drop a metal4 line from a pad at height top to a channel track, and land it there
+proc core::drop {net x1 x2 top} {
+    variable track
+    lassign $track($net) layer bottom ceiling
+    rect metal4 $x1 $bottom $x2 $top
+    if {$layer eq "metal3"} {
+        stack 3 4 $x1 $bottom $x2 $ceiling
+    } else {
+        stack 2 4 $x1 $bottom $x2 $ceiling
+    }
+}
+
+# Draw the channel tracks across the row
+proc core::tracks {} {
+    variable track
+    variable left
+    variable right
+    foreach net [array names track] {
+        lassign $track($net) layer bottom top
+        rect $layer $left $bottom $right $top
+    }
+    name VSS metal2 $left -6 [expr {$left + 4}] -2 1
+    name VIN metal3 $left -14 [expr {$left + 4}] -10 1
+    name P1 metal3 $left -52 [expr {$left + 4}] -51 1
+    foreach net {VSSD VH GL1 GL2 GH1 GH2 Q1 Q3 B1 B2} {
+        lassign $track($net) layer bottom top
+        name $net $layer [expr {$right - 4}] $bottom $right $top
+    }
+}
+
+# Tie a VSS band on a cell's bottom edge down to the VSS track
+proc core::ground {x1 x2} {
+    rect metal2 $x1 -2 $x2 0.5
+}
+
+# Wire a plate driver: supplies and input to the channel, output up to its flying capacitor
+proc core::plate {instance input output} {
+    variable x
+    variable fly_y
+    set x0 $x($instance)
+
+    # supplies and input from the left edge
+    rect metal3 [expr {$x0 - 5}] 24.4 $x0 29
+    stack 3 4 [expr {$x0 - 5}] 24.4 [expr {$x0 - 1}] 28.4
+    drop VIN [expr {$x0 - 5}] [expr {$x0 - 1}] 28.4
+    rect metal3 [expr {$x0 - 10}] 4.2 $x0 8.4
+    stack 3 4 [expr {$x0 - 10}] 4.2 [expr {$x0 - 6}] 8.2
+    drop VSSD [expr {$x0 - 10}] [expr {$x0 - 6}] 8.2
+    if {$input eq "P1"} {
+        rect metal2 [expr {$x0 - 13}] 13.4 $x0 14.51
+        stack 2 4 [expr {$x0 - 13}] 13.2 [expr {$x0 - 11.6}] 14.6
+        drop P1 [expr {$x0 - 13}] [expr {$x0 - 11.6}] 14.6
+    } else {
+        name $input metal2 $x0 13.4 [expr {$x0 + 1.7}] 14.51 1
+    }
+    ground [expr {$x0 + 2}] [expr {$x0 + 29}]
+
+    # plate line up to the flying capacitor's bottom plate
+    set edge [expr {$x0 + 31.56}]
+    rect metal3 [expr {$x0 + 22.125}] 9.2 [expr {$edge + 5}] 21.755
+    rect metal3 [expr {$edge + 1}] 9.2 [expr {$edge + 5}] [expr {$fly_y + 5}]
+    name $output metal3 [expr {$edge + 1}] 30 [expr {$edge + 5}] 34
+    if {$output in {B1 B2}} {
+        stack 3 4 [expr {$edge + 1}] 9.2 [expr {$edge + 5}] 13.2
+        drop $output [expr {$edge + 2}] [expr {$edge + 4}] 13.2
+    }
+}
+
+# Wire a switch cell: FROM and LINE from its left edge, TO from its right, KEEP from its bottom
+proc core::switch {instance from to line keep gate} {
+    variable x
+    set x0 $x($instance)
+    set x1 [expr {$x0 + 25.25}]
+
+    # gate label for the probes
+    name $gate metal4 [expr {$x0 + 19.5}] 12.75 [expr {$x0 + 20.5}] 13.75
+
+    # gate line
+    rect metal3 [expr {$x0 - 4}] 4.9 $x0 8.9
+    stack 3 4 [expr {$x0 - 4}] 4.9 [expr {$x0 - 2.5}] 8.9
+    drop $line [expr {$x0 - 4}] [expr {$x0 - 2.5}] 8.9
+
+    # FROM, up to its stage-node link or down to VIN
+    rect metal2 [expr {$x0 - 12}] 3.95 $x0 7.95
+    stack 2 4 [expr {$x0 - 12}] 3.95 [expr {$x0 - 8}] 7.95
+    if {$from eq "VIN"} {
+        drop VIN [expr {$x0 - 12}] [expr {$x0 - 8}] 7.95
+    } else {
+        riser [expr {$x0 - 12}] [expr {$x0 - 8}] 3.95 0
+    }
+
+    # TO, up to its stage-node link and flying capacitor
+    rect metal2 $x1 6.3 [expr {$x1 + 6}] 10.3
+    stack 2 4 [expr {$x1 + 2}] 6.3 [expr {$x1 + 6}] 10.3
+    if {$to eq "VOUT"} {
+        name VOUT metal4 [expr {$x1 + 2}] 6.3 [expr {$x1 + 6}] 10.3 1
+    } else {
+        riser [expr {$x1 + 2}] [expr {$x1 + 6}] 6.3 1
+    }
+
+    # keeper phase from the bottom edge
+    rect metal2 [expr {$x0 + 21}] -1.6 [expr {$x0 + 22}] 0.5
+    stack 2 4 [expr {$x0 + 20.9}] -1.7 [expr {$x0 + 22.1}] -0.5
+    if {$keep eq "N3"} {
+        rect metal4 [expr {$x0 + 20.9}] -1.7 [expr {$x1 + 9}] -0.5
+        riser [expr {$x1 + 7}] [expr {$x1 + 9}] -1.7 0
+    } else {
+        drop $keep [expr {$x0 + 20.9}] [expr {$x0 + 22.1}] -0.5
+    }
+    ground [expr {$x0 + 6}] [expr {$x0 + 10}]
+}
+
+# Run a metal4 riser from a pad up to the stage-node links, and on to the flying capacitor if asked
+proc core::riser {x1 x2 y1 to_fly} {
+    variable fly_y
+    variable link_y
+    set top [expr {$to_fly ? $fly_y + 5 : [lindex $link_y 1]}]
+    rect metal4 $x1 $y1 $x2 $top
+}
+
+# Link the stage nodes over the row
+proc core::links {} {
+    variable x
+    variable link_y
+    lassign $link_y y1 y2
+    name N1 metal4 [expr {$x(s1) + 27.25}] $y1 [expr {$x(s2) - 8}] $y2
+    name N2 metal4 [expr {$x(s2) + 27.25}] $y1 [expr {$x(s3) - 8}] $y2
+    name N3 metal4 [expr {$x(s3) + 27.25}] $y1 [expr {$x(s4) + 34.25}] $y2
+}
+
+# Wire a level shifter: supplies from the left, VH from the right, GH down, GL to the right
+proc core::shift {instance gate high low} {
+    variable x
+    set x0 $x($instance)
+    set x1 [expr {$x0 + 31.62}]
+
+    name $gate metal2 $x0 18.125 [expr {$x0 + 1.7}] 19.125 1
+    rect metal3 [expr {$x0 - 5}] 14.895 $x0 18.995
+    stack 3 4 [expr {$x0 - 5}] 14.895 [expr {$x0 - 1}] 18.895
+    drop VIN [expr {$x0 - 5}] [expr {$x0 - 1}] 18.895
+    rect metal3 [expr {$x0 - 10}] 4.2 $x0 8.2
+    stack 3 4 [expr {$x0 - 10}] 4.2 [expr {$x0 - 6}] 8.2
+    drop VSSD [expr {$x0 - 10}] [expr {$x0 - 6}] 8.2
+    rect metal3 [expr {$x0 - 13.5}] 26.365 $x0 29.365
+    stack 3 4 [expr {$x0 - 13.5}] 26.365 [expr {$x0 - 11.5}] 29.365
+    drop VH [expr {$x0 - 13.5}] [expr {$x0 - 11.5}] 29.365
+
+    # keeper phase down from the bottom edge
+    rect metal3 [expr {$x0 + 20.615}] -1.6 [expr {$x0 + 21.805}] 0.5
+    stack 3 4 [expr {$x0 + 20.615}] -1.6 [expr {$x0 + 21.805}] -0.4
+    drop $high [expr {$x0 + 20.615}] [expr {$x0 + 21.805}] -0.4
+
+    # gate line to the right
+    rect metal3 $x1 17.54 [expr {$x1 + 4}] 20.54
+    stack 3 4 [expr {$x1 + 2}] 17.54 [expr {$x1 + 4}] 20.54
+    drop $low [expr {$x1 + 2}] [expr {$x1 + 4}] 20.54
+    ground [expr {$x0 + 2}] [expr {$x0 + 29}]
+}
+
+# Wire the keeper-phase parts
+proc core::keep {} {
+    variable x
+    set x0 $x(keep)
+    set x1 [expr {$x0 + 20.72}]
+
+    # Q1 over the cell to the left gap, Q3 to the right gap
+    rect metal4 [expr {$x0 + 2.43}] 16.75 [expr {$x0 + 6.43}] 22
+    rect metal4 [expr {$x0 - 6}] 20 [expr {$x0 + 6.43}] 22
+    drop Q1 [expr {$x0 - 6}] [expr {$x0 - 4.5}] 22
+    rect metal4 [expr {$x0 + 13.29}] 16.75 [expr {$x0 + 17.29}] 22
+    rect metal4 [expr {$x0 + 13.29}] 20 [expr {$x1 + 5}] 22
+    drop Q3 [expr {$x1 + 3.5}] [expr {$x1 + 5}] 22
+
+    # GH2 from the left edge
+    rect metal3 [expr {$x0 - 3.5}] 11.75 $x0 13.25
+    stack 3 4 [expr {$x0 - 3.5}] 11.75 [expr {$x0 - 2}] 13.25
+    drop GH2 [expr {$x0 - 3.5}] [expr {$x0 - 2}] 13.25
+
+    # VSS from the left edge, GL2 and VIN from the bottom edge
+    rect metal2 [expr {$x0 - 1.5}] -2 $x0 6.7
+    rect metal2 [expr {$x0 - 1.5}] 2.7 $x0 6.7
+    rect metal2 [expr {$x0 + 11.8}] -1.6 [expr {$x0 + 12.8}] 0.5
+    stack 2 4 [expr {$x0 + 11.7}] -1.7 [expr {$x0 + 12.9}] -0.5
+    drop GL2 [expr {$x0 + 11.7}] [expr {$x0 + 12.9}] -0.5
+    rect metal2 [expr {$x0 + 1.2}] -1.6 [expr {$x0 + 5.2}] 0.5
+    stack 2 4 [expr {$x0 + 2}] -1.7 [expr {$x0 + 4.5}] -0.5
+    drop VIN [expr {$x0 + 2}] [expr {$x0 + 4.5}] -0.5
+}
+
+# Wire the footer
+proc core::foot {} {
+    variable x
+    set x0 $x(foot)
+    name RUN metal2 $x0 10.55 [expr {$x0 + 1.7}] 11.55 1
+    rect metal3 [expr {$x0 + 18.19}] 11.2 [expr {$x0 + 24}] 19.1
+    stack 3 4 [expr {$x0 + 20}] 11.2 [expr {$x0 + 24}] 15.2
+    drop VSSD [expr {$x0 + 20}] [expr {$x0 + 24}] 15.2
+    ground [expr {$x0 + 2}] [expr {$x0 + 16}]
+}
+
+# Wire the doubler and the decoupling above it
+proc core::doubler {} {
+    variable x
+    variable decap_y
+    set x0 $x(doubler)
+    set x1 [expr {$x0 + 130.86}]
+
+    # rails from the left edge, each to its track, VIN and VSSD shared with the decoupling
+    rect metal3 [expr {$x0 - 12}] 7 $x0 11
+    stack 3 4 [expr {$x0 - 12}] 7 [expr {$x0 - 9}] 11
+    drop VIN [expr {$x0 - 12}] [expr {$x0 - 9}] 11
+    rect metal3 [expr {$x0 - 8}] 12 $x0 16
+    stack 3 4 [expr {$x0 - 8}] 12 [expr {$x0 - 5}] 16
+    drop VSSD [expr {$x0 - 8}] [expr {$x0 - 5}] 16
+    rect metal3 [expr {$x0 - 4}] 17 $x0 21
+    stack 3 4 [expr {$x0 - 4}] 17 [expr {$x0 - 1}] 21
+    drop VH [expr {$x0 - 4}] [expr {$x0 - 1}] 21
+
+    # plate inputs
+    rect metal2 [expr {$x0 - 17}] 5 $x0 6
+    stack 2 4 [expr {$x0 - 17}] 4.9 [expr {$x0 - 15.6}] 6.3
+    drop B2 [expr {$x0 - 17}] [expr {$x0 - 15.6}] 6.3
+    rect metal2 $x1 5 [expr {$x1 + 17}] 6
+    stack 2 4 [expr {$x1 + 15.6}] 4.9 [expr {$x1 + 17}] 6.3
+    drop B1 [expr {$x1 + 15.6}] [expr {$x1 + 17}] 6.3
+    ground [expr {$x0 + 2}] [expr {$x1 - 2}]
+
+    # decoupling: VIN down the left onto the doubler's VIN pad, VSSD and VSS down the right
+    set y0 $decap_y
+    rect metal4 [expr {$x0 - 12}] $y0 $x0 [expr {$y0 + 5}]
+    rect metal4 [expr {$x0 - 12}] 11 [expr {$x0 - 9}] [expr {$y0 + 5}]
+    rect metal3 $x1 $y0 [expr {$x1 + 6}] [expr {$y0 + 5}]
+    stack 3 4 [expr {$x1 + 2}] $y0 [expr {$x1 + 6}] [expr {$y0 + 4}]
+    rect metal4 [expr {$x1 + 2}] 12 [expr {$x1 + 6}] [expr {$y0 + 4}]
+    rect metal3 $x1 12 [expr {$x1 + 6}] 16
+    stack 3 4 [expr {$x1 + 2}] 12 [expr {$x1 + 6}] 16
+    set top [expr {$y0 + 74.4}]
+    rect metal3 $x1 [expr {$top - 5}] [expr {$x1 + 13}] $top
+    stack 3 4 [expr {$x1 + 9}] [expr {$top - 5}] [expr {$x1 + 13}] [expr {$top - 1}]
+    rect metal4 [expr {$x1 + 9}] -6 [expr {$x1 + 13}] [expr {$top - 1}]
+    stack 2 4 [expr {$x1 + 9}] -6 [expr {$x1 + 13}] -2
+}
+
+# Draw the parts
+core_caps::draw_fly $core::fly_units 4
+core_caps::draw_decap
+core_caps::draw_doubler
+mamcp_core_cts_draw
+mamcp_core_keep_draw
+core_drive::plate
+core_drive::foot
+core_drive::level_shift
+
+# Place the parts
+load mamcp_core
+foreach {cell instance} {
+    mamcp_core_plate plate1 mamcp_core_plate plate2 mamcp_core_plate plate3
+    mamcp_core_cts s1 mamcp_core_cts s2 mamcp_core_cts s3 mamcp_core_cts s4
+    mamcp_core_shift shift1 mamcp_core_shift shift2 mamcp_core_keep keep
+    mamcp_core_foot foot mamcp_core_doubler doubler
+} {
+    core::place $cell $instance $core::x($instance) 0
+}
+foreach instance {fly1 fly2 fly3} {
+    core::place mamcp_core_fly $instance $core::x($instance) $core::fly_y
+}
+core::place mamcp_core_decap decap $core::x(decap) $core::decap_y
+
+# Wire the row
+core::tracks
+core::links
+core::plate plate1 P1 B1
+core::plate plate2 P2 B2
+core::plate plate3 P1 B3
+core::switch s1 VIN N1 GL2 Q1 K1
+core::switch s2 N1 N2 GL1 GH1 K2
+core::switch s3 N2 N3 GL2 Q3 K3
+core::switch s4 N3 VOUT GL1 N3 K4
+core::shift shift1 G1 GH1 GL1
+core::shift shift2 G2 GH2 GL2
+core::keep
+core::foot
+core::doubler
+
+# Write the layout
+save mamcp_core
+writeall force
+gds write mamcp_core.gds
+quit -noprompt
