@@ -10,7 +10,7 @@ VENV = build/venv
 # Put the project's own Python first, so that every bench's measurement script finds numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock layout test bench signoff clean
+.PHONY: all venv lock layout test bench signoff crossings clean
 
 all: test
 
@@ -47,6 +47,10 @@ signoff: venv layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# every built row's bench once at the crossings, recorded in doc/crossings.rst (about an hour on 8 cores)
+crossings: venv layout
+	python -m mamcp.crossings
 
 clean:
 	rm -rf build

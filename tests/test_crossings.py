@@ -1,0 +1,31 @@
+"""Crossing record from signoff's row tables."""
+
+import pytest
+
+from mamcp import crossings
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| bias start-up | at most 2 | 0.64306 | us | ss_hot | 0.64306 | 0.64306 | met on the schematic |
+| mean VOUT | at least 2.7 | 2.61 | V | ss_hot vdd=0.9 | 2.61 | 3.8 | missed on the schematic |
+"""
+
+
+def test_rows_keep_every_figure_met_or_not():
+    assert crossings.rows(TABLE) == [
+        ["bias start-up", "at most 2", "0.64306", "us", "ss_hot", "met on the schematic"],
+        ["mean VOUT", "at least 2.7", "2.61", "V", "ss_hot vdd=0.9", "missed on the schematic"],
+    ]
+
+
+def test_record_names_the_command_and_each_bench():
+    text = crossings.record([("pump", crossings.rows(TABLE))])
+    assert "signoff sim crossings/crossings.toml BENCH --corner CORNER" in text
+    assert "   * - ``pump``\n     - mean VOUT\n     - at least 2.7 V\n     - 2.61 V\n     - ss_hot vdd=0.9\n" in text
+
+
+@pytest.mark.parametrize("table", ["", "| Row | Limit |\n|---|---|\n| a | b |\n",
+                                   TABLE.replace("| met on the schematic |", "| met |extra|")])
+def test_garbled_table_fails(table):
+    with pytest.raises(crossings.CrossingError):
+        crossings.rows(table)
