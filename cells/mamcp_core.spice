@@ -78,8 +78,8 @@ XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd
 XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=0 as=15.95 pd=0 ps=116.4
 * 14 um: follows a VIN step of TO within two gaps at ss_cold
 XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-* 0.34 pF: about one and a half times the switch gate, because a larger one costs more in keeper tracking and VH load than it adds in drive
-XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* 0.58 pF: with the wiring and keeper drain on the gate, a 0.34 pF kick let the pump collapse at ss_cold and 0.9 V
+XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 .ends
 
 .subckt mamcp_core VIN VSS RUN P1 P2 G1 G2 VOUT
@@ -104,6 +104,7 @@ XF2 N2 B2 mamcp_core_fly
 XF3 N3 B3 mamcp_core_fly
 
 * gate rail VH from its own doubler
+* Six units a side hold VH under the load of the larger boost capacitors at ss_cold.
 * The doubler plates are driven from the slow pump plates, so small inverters keep their shoot-through low.
 XIX BX B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNX BX B2 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -112,9 +113,15 @@ XNY BY B1 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XCX1 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX2 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX3 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX4 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX5 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX6 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY1 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY2 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY3 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY4 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY5 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY6 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XNA X Y VIN VSS sky130_fd_pr__nfet_05v0_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNB Y X VIN VSS sky130_fd_pr__nfet_05v0_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPA VH Y X VH sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -127,11 +134,11 @@ XL1 VIN VSS VSSD VH G1 GH1 GL1 mamcp_core_shift
 XL2 VIN VSS VSSD VH G2 GH2 GL2 mamcp_core_shift
 
 * S1 keeper phase, GH2 clamped one threshold above VSS so that it reaches below VIN
-XCQ1 Q1 GH2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCQ1 Q1 GH2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XDQ1 Q1 VSS VSS VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * S3 keeper phase, GH2 restored to VIN so that it reaches 3 VIN
-XCQ3 Q3 GH2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCQ3 Q3 GH2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRQ3 Q3 GL2 VIN VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switches
