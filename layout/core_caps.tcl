@@ -180,6 +180,7 @@ namespace eval core_caps {
     variable device_y 31.5
     variable ring_top 52.5
     variable field_base 57.0
+    variable pump_rows 3
     variable bus_vin {7 11}
     variable bus_vssd {12 16}
     variable bus_vh {17 21}
@@ -282,6 +283,7 @@ proc core_caps::doubler_half {side} {
     variable device_y
     variable ring_top
     variable field_base
+    variable pump_rows
     variable bus_vin
     variable bus_vssd
     variable bus_vh
@@ -344,34 +346,40 @@ proc core_caps::doubler_half {side} {
     ring_exit $side p16 40 $y outer $vh0 $vh1 via2
     half_rect $side metal3 17 $own0 [expr {$doubler_width - 22.86}] $own1
 
-    # Place the pump capacitors and the reservoir half
-    set row1 [expr {$field_base + $pitch_y}]
-    set outer_x [unit_x $side 0]
+    # Place the reservoir half in the inner slot of the bottom row
     set inner_x [unit_x $side $pitch_x]
-    mim_unit ${cap}3 $outer_x $field_base $flip
-    mim_unit ${cap}1 $outer_x $row1 $flip
-    mim_unit ${cap}2 $inner_x $row1 $flip
     mim_unit XCH[expr {$flip + 1}] $inner_x $field_base $flip
 
-    # Join the bottom plates of the pump capacitors and bring them down to the inverter
-    set inner_right [expr {$pitch_x + $unit_width}]
-    set top0 [expr {$field_base + 30.4}]
-    set top1 [expr {$row1 + 30.4}]
-    half_rect $side metal3 0 $field_base $unit_width $row1
-    half_rect $side metal3 0 $row1 $inner_right $top1
-    half_rect $side metal3 4 41 14 [expr {$field_base + 0.5}]
+    # Place the pump capacitor block above it and bridge every top plate upward
+    set block_base [expr {$field_base + $pitch_y}]
+    set top_row [expr {$block_base + ($pump_rows - 1) * $pitch_y}]
+    set index 0
+    for {set row 0} {$row < $pump_rows} {incr row} {
+        set y [expr {$block_base + $row * $pitch_y}]
+        foreach column {0 1} {
+            set x [expr {$column * $pitch_x}]
+            mim_unit ${cap}[incr index] [unit_x $side $x] $y $flip
+            half_rect $side metal4 [expr {$x + $plate_left}] [expr {$y + 29.505}] \
+                [expr {$x + $plate_right}] [expr {$y + $pitch_y + 0.895}]
+        }
+    }
 
-    # Join the top plates and drop them onto the node track
+    # Collect the top row's bridges
     set outer0 $plate_left
-    set outer1 $plate_right
     set inner0 [expr {$pitch_x + $plate_left}]
     set inner1 [expr {$pitch_x + $plate_right}]
-    half_rect $side metal4 $outer0 [expr {$field_base + 0.395}] $outer1 [expr {$row1 + 0.9}]
-    half_rect $side metal4 $outer0 [expr {$row1 + 29.5}] $outer1 [expr {$top1 + 0.7}]
-    half_rect $side metal4 $inner0 [expr {$row1 + 29.5}] $inner1 [expr {$top1 + 0.7}]
-    half_rect $side metal4 $outer0 [expr {$top1 + 0.5}] $inner1 [expr {$top1 + 3.5}]
-    half_rect $side metal4 18 $own0 23 [expr {$field_base + 0.9}]
+    half_rect $side metal4 $outer0 [expr {$top_row + $pitch_y - 1.1}] $inner1 [expr {$top_row + $pitch_y + 1.9}]
+
+    # Drop the top plates through the empty outer slot onto the node track
+    half_rect $side metal4 18 $own0 23 [expr {$block_base + 0.895}]
     half_rect $side via3 18.2 [expr {$own0 + 0.2}] 22.8 [expr {$own1 - 0.2}]
+
+    # Join the bottom plates and bring them down the same slot to the inverter
+    set inner_right [expr {$pitch_x + $unit_width}]
+    set top0 [expr {$field_base + 30.4}]
+    half_rect $side metal3 0 $block_base $inner_right [expr {$top_row + 30.4}]
+    half_rect $side metal3 0 $field_base $unit_width $block_base
+    half_rect $side metal3 4 41 14 [expr {$field_base + 0.5}]
 
     # Tie the reservoir bottom plate to the substrate ring
     half_rect $side metal3 $pitch_x $field_base $inner_right $top0

@@ -124,7 +124,7 @@ proc core_switch::mamcp_core_cts_draw {} {
         w 7 l 0.5 nf 2 guard 0 topc 0
 
     # Mirror the capacitor so that its top plate faces the gate via stack
-    device sky130_fd_pr__cap_mim_m3_1 xcb 11.0 6.875 h w 13 l 13
+    device sky130_fd_pr__cap_mim_m3_1 xcb 9.8 8.875 h w 17 l 17
 
     # Draw the well on TO with its n-tap ring
     rect nwell 1.6 1.6 23.75 12.25
@@ -157,8 +157,9 @@ proc core_switch::mamcp_core_cts_draw {} {
     rect metal1 [expr {$xr_x - 0.115}] 10.3 [expr {$xr_x + 0.115}] 10.855
 
     # Lift GATE to the capacitor top plate
-    stack 19.6 10.5 20.4 11.3
-    rect metal4 17.9 10.5 20.4 11.3
+    # The stack's metal3 stays 1.34 um clear of the MIM (capm.11), so it sits past the pin.
+    stack 20.6 10.54 21.4 11.34
+    rect metal4 18.5 10.54 21.4 11.34
 
     # Join the keeper gates and bring KEEP down
     rect metal1 [expr {$xr_x - 0.625}] 2.8 [expr {$xr_x + 0.625}] 3.175
@@ -176,8 +177,8 @@ proc core_switch::mamcp_core_cts_draw {} {
     # Label the ports
     pin FROM metal2 0 3.95 3.0 7.95
     pin TO metal2 22.2 6.3 25.25 10.3
-    rect metal4 19.5 10.5 20.5 13.75
-    pin GATE metal4 19.5 10.5 20.5 13.75
+    rect metal4 19.5 10.5 20.5 17.75
+    pin GATE metal4 19.5 10.5 20.5 17.75
     pin LINE metal3 0 4.9 3.6 8.9
     pin KEEP metal2 [expr {$xr_x - 0.5}] 0 [expr {$xr_x + 0.5}] 3.175
     pin VSS metal2 6.0 0 10.0 4.0
@@ -198,11 +199,9 @@ proc core_switch::mamcp_core_keep_draw {} {
     device sky130_fd_pr__nfet_05v0_nvt xrq3 $rq_x $row_y 0 \
         w 1 l 0.9 guard 0 topc 0
 
-    # Place the capacitors above on one bottom plate
-    set cap_y 13.75
-    device sky130_fd_pr__cap_mim_m3_1 xcq1 4.93 $cap_y 0 w 8 l 8
-    device sky130_fd_pr__cap_mim_m3_1 xcq3 15.79 $cap_y 0 w 8 l 8
-    rect metal3 9.86 9.55 10.86 17.95
+    # Stack the capacitors over the row on one bottom plate, XCQ3 below
+    device sky130_fd_pr__cap_mim_m3_1 xcq3 6.93 6.35 h w 12 l 12
+    device sky130_fd_pr__cap_mim_m3_1 xcq1 6.93 21.85 h w 12 l 12
 
     # Draw the well on VIN with its n-tap ring
     rect nwell 1.6 1.6 5.2 5.75
@@ -217,20 +216,22 @@ proc core_switch::mamcp_core_keep_draw {} {
     rect metal2 0 2.7 3.3 6.7
     rect via1 0 2.8 0.41 6.6
 
-    # Run Q1 up to its capacitor
+    # Run Q1 under XCQ3 and up between the capacitors
+    # The gap between the capacitors is wide enough for the stack's metal3 to clear both by 1.34 um (capm.11).
     finger_via [expr {$dq_x + 0.395}] 3.1 3.95
-    rect metal2 3.6 3.07 4.2 8.4
-    stack 3.6 7.6 4.4 8.4
-    rect metal4 3.6 7.6 4.4 10.0
+    rect metal2 3.6 3.07 4.2 14.5
+    stack 3.6 13.7 4.4 14.5
+    rect metal4 3.6 13.7 4.4 16.5
 
     # Tie the XRQ3 source to the n-tap ring
     rect metal1 4.5 3.55 [expr {$rq_x - 0.48}] 4.05
 
-    # Run Q3 up to its capacitor
+    # Run Q3 up the right of both capacitors
     finger_via [expr {$rq_x + 0.595}] 3.4 4.3
-    rect metal2 12.5 3.37 13.3 8.4
-    stack 12.5 7.6 13.3 8.4
-    rect metal4 12.5 7.6 13.3 10.0
+    rect metal2 12.5 3.37 15.9 4.33
+    stack 15.1 3.45 15.9 4.25
+    rect metal4 15.1 3.45 17.1 29.3
+    rect metal4 13.2 5.0 15.1 7.0
 
     # Bring GL2 down from the XRQ3 gate
     rect metal1 [expr {$rq_x - 0.4}] 2.7 [expr {$rq_x + 0.4}] 3.195
@@ -241,13 +242,16 @@ proc core_switch::mamcp_core_keep_draw {} {
     rect metal2 1.2 0 5.2 2.34
     rect via1 2.1 2.0 4.7 2.27
 
+    # Join the bottom plates on the left edge
+    rect metal3 0 11.75 1.0 15.75
+
     # Extend the top plates to the edge
-    rect metal4 2.43 16.75 6.43 17.95
-    rect metal4 13.29 16.75 17.29 17.95
+    rect metal4 2.43 27.3 6.43 29.3
+    rect metal4 13.29 28.1 17.29 29.3
 
     # Label the ports
-    pin Q1 metal4 2.43 16.75 6.43 17.95
-    pin Q3 metal4 13.29 16.75 17.29 17.95
+    pin Q1 metal4 2.43 28.1 6.43 29.3
+    pin Q3 metal4 13.29 28.1 17.29 29.3
     pin GH2 metal3 0 11.75 1.0 15.75
     pin GL2 metal2 [expr {$rq_x - 0.5}] 0 [expr {$rq_x + 0.5}] 3.195
     pin VIN metal2 1.2 0 5.2 2.34

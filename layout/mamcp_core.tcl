@@ -17,15 +17,17 @@ namespace eval core {
         fly1 40 fly2 190 fly3 340 decap 547.83
     }
     variable fly_y 50
-    variable decap_y 130
+    variable decap_y 195
 
     # channel tracks below the row: layer, bottom and top
+    # The phase and keeper tracks sit 2 um apart, and each runs only as far as its drops, to keep their coupling small.
     variable track
     array set track {
         VSS {metal2 -6 -2} VIN {metal3 -14 -10} VSSD {metal3 -21 -17} VH {metal3 -25 -23}
-        GL1 {metal3 -28.5 -27} GL2 {metal3 -31.5 -30} GH1 {metal3 -34 -33} GH2 {metal3 -37 -36}
-        Q1 {metal3 -40 -39} Q3 {metal3 -43 -42} B1 {metal3 -46 -45} B2 {metal3 -49 -48} P1 {metal3 -52 -51}
+        GL1 {metal3 -29 -27.5} GL2 {metal3 -33 -31.5} GH1 {metal3 -37 -36} GH2 {metal3 -41 -40}
+        Q1 {metal3 -45 -44} Q3 {metal3 -49 -48} P1 {metal3 -53 -52} B1 {metal3 -57 -56} B2 {metal3 -61 -60}
     }
+    variable reach
     variable left -4
     variable right 700
 
@@ -71,6 +73,8 @@ proc core::place {cell instance x y} {
 # Drop a metal4 line from a pad at height top to a channel track, and land it there
 proc core::drop {net x1 x2 top} {
     variable track
+    variable reach
+    lappend reach($net) $x1 $x2
     lassign $track($net) layer bottom ceiling
     rect metal4 $x1 $bottom $x2 $top
     if {$layer eq "metal3"} {
@@ -80,26 +84,36 @@ proc core::drop {net x1 x2 top} {
     }
 }
 
-# Draw the channel tracks across the row
+# Draw each channel track between its outermost drops, the supplies and P1 from the left edge
 proc core::tracks {} {
     variable track
+    variable reach
     variable left
     variable right
     foreach net [array names track] {
         lassign $track($net) layer bottom top
-        rect $layer $left $bottom $right $top
-    }
-    name VSS metal2 $left -6 [expr {$left + 4}] -2 1
-    name VIN metal3 $left -14 [expr {$left + 4}] -10 1
-    name P1 metal3 $left -52 [expr {$left + 4}] -51 1
-    foreach net {VSSD VH GL1 GL2 GH1 GH2 Q1 Q3 B1 B2} {
-        lassign $track($net) layer bottom top
-        name $net $layer [expr {$right - 4}] $bottom $right $top
+        set xs [lsort -real $reach($net)]
+        set x1 [lindex $xs 0]
+        set x2 [lindex $xs end]
+        if {$net in {VSS VIN P1}} {
+            set x1 $left
+        }
+        if {$net eq "VSS"} {
+            set x2 $right
+        }
+        rect $layer $x1 $bottom $x2 $top
+        if {$net in {VSS VIN P1}} {
+            name $net $layer $x1 $bottom [expr {$x1 + 4}] $top 1
+        } else {
+            name $net $layer [expr {$x2 - 1}] $bottom $x2 $top
+        }
     }
 }
 
 # Tie a VSS band on a cell's bottom edge down to the VSS track
 proc core::ground {x1 x2} {
+    variable reach
+    lappend reach(VSS) $x1 $x2
     rect metal2 $x1 -2 $x2 0.5
 }
 
@@ -234,27 +248,31 @@ proc core::keep {} {
     set x1 [expr {$x0 + 20.72}]
 
     # Q1 over the cell to the left gap, Q3 to the right gap
-    rect metal4 [expr {$x0 + 2.43}] 16.75 [expr {$x0 + 6.43}] 22
-    rect metal4 [expr {$x0 - 6}] 20 [expr {$x0 + 6.43}] 22
-    drop Q1 [expr {$x0 - 6}] [expr {$x0 - 4.5}] 22
-    rect metal4 [expr {$x0 + 13.29}] 16.75 [expr {$x0 + 17.29}] 22
-    rect metal4 [expr {$x0 + 13.29}] 20 [expr {$x1 + 5}] 22
-    drop Q3 [expr {$x1 + 3.5}] [expr {$x1 + 5}] 22
+    rect metal4 [expr {$x0 + 2.43}] 28.1 [expr {$x0 + 6.43}] 32
+    rect metal4 [expr {$x0 - 9}] 30 [expr {$x0 + 6.43}] 32
+    drop Q1 [expr {$x0 - 9}] [expr {$x0 - 7.5}] 32
+    rect metal4 [expr {$x0 + 13.29}] 28.1 [expr {$x0 + 17.29}] 32
+    rect metal4 [expr {$x0 + 13.29}] 30 [expr {$x1 + 5}] 32
+    drop Q3 [expr {$x1 + 3.5}] [expr {$x1 + 5}] 32
 
     # GH2 from the left edge
     rect metal3 [expr {$x0 - 3.5}] 11.75 $x0 13.25
     stack 3 4 [expr {$x0 - 3.5}] 11.75 [expr {$x0 - 2}] 13.25
     drop GH2 [expr {$x0 - 3.5}] [expr {$x0 - 2}] 13.25
 
-    # VSS from the left edge, GL2 and VIN from the bottom edge
-    rect metal2 [expr {$x0 - 1.5}] -2 $x0 6.7
-    rect metal2 [expr {$x0 - 1.5}] 2.7 $x0 6.7
-    rect metal2 [expr {$x0 + 11.8}] -1.6 [expr {$x0 + 12.8}] 0.5
-    stack 2 4 [expr {$x0 + 11.7}] -1.7 [expr {$x0 + 12.9}] -0.5
-    drop GL2 [expr {$x0 + 11.7}] [expr {$x0 + 12.9}] -0.5
-    rect metal2 [expr {$x0 + 1.2}] -1.6 [expr {$x0 + 5.2}] 0.5
-    stack 2 4 [expr {$x0 + 2}] -1.7 [expr {$x0 + 4.5}] -0.5
-    drop VIN [expr {$x0 + 2}] [expr {$x0 + 4.5}] -0.5
+    # VSS from the left edge, round the VIN stub
+    rect metal2 [expr {$x0 - 7}] 2.7 $x0 6.7
+    rect metal2 [expr {$x0 - 7}] -2 [expr {$x0 - 6}] 6.7
+
+    # Take VIN and GL2 on metal2 clear of the capacitor above the bottom edge, where metal3 must keep 1.34 um away.
+    rect metal2 [expr {$x0 + 1.2}] -1 [expr {$x0 + 5.2}] 0.5
+    rect metal2 [expr {$x0 - 5.3}] -1 [expr {$x0 + 5.2}] -0.5
+    stack 2 4 [expr {$x0 - 5.3}] -1.3 [expr {$x0 - 4.1}] -0.1
+    drop VIN [expr {$x0 - 5.3}] [expr {$x0 - 4.1}] -0.1
+    rect metal2 [expr {$x0 + 11.8}] -1 [expr {$x0 + 12.8}] 0.5
+    rect metal2 [expr {$x0 + 11.8}] -1 [expr {$x1 + 2.7}] -0.5
+    stack 2 4 [expr {$x1 + 1.5}] -1.3 [expr {$x1 + 2.7}] -0.1
+    drop GL2 [expr {$x1 + 1.5}] [expr {$x1 + 2.7}] -0.1
 }
 
 # Wire the footer
@@ -337,7 +355,6 @@ foreach instance {fly1 fly2 fly3} {
 core::place mamcp_core_decap decap $core::x(decap) $core::decap_y
 
 # Wire the row
-core::tracks
 core::links
 core::plate plate1 P1 B1
 core::plate plate2 P2 B2
@@ -351,6 +368,7 @@ core::shift shift2 G2 GH2 GL2
 core::keep
 core::foot
 core::doubler
+core::tracks
 
 # Write the layout
 save mamcp_core
