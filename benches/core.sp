@@ -26,7 +26,6 @@ xcore VIN 0 RUN P1 P2 G1 G2 VOUT mamcp_core
 .ends
 xtop vin clk run vout core_board
 .include substrate.inc
-.include core_schematic.inc
 
 * output capacitor and load, on once the phases and the gate rail run
 cout vout 0 100p

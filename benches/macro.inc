@@ -1,7 +1,6 @@
 * mamcp on its board
 .include ../cells/mamcp_top.spice
 .include substrate.inc
-.include core_schematic.inc
 
 * supply through bond wire, ramped from vstart*vdd over tramp
 vsrc vsrc 0 pwl(0 {vstart*vdd} {tramp} {vdd})
