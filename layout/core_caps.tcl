@@ -1,6 +1,7 @@
 # Pump core capacitor fields and VH doubler
 
 namespace eval core_caps {
+    namespace path ::paint
     # MIM unit outline from its metal3 corner, in um
     variable unit_width 31.86
     variable m3_half_height 15.2
@@ -13,19 +14,6 @@ namespace eval core_caps {
     variable pitch_y 32.0
     variable bus_height 5.0
     variable bus_gap 1.0
-}
-
-# Paint one layer over a rectangle in um
-proc core_caps::paint_rect {layer x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
-
-# Label a rectangle and make it a port
-proc core_caps::pin {name layer x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    label $name FreeSans 1um 0 0 0 c $layer
-    port make
 }
 
 # Place one 30 x 30 um MIM unit with its metal3 corner at (x, y)
@@ -89,18 +77,18 @@ proc core_caps::draw_fly {{units 22} {columns 4} {cell mamcp_core_fly}} {
         set has_right [expr {$column < $columns - 1 && $index + 1 < $units}]
         set x1 [expr {$has_right ? $x + $pitch_x : $x + $unit_width}]
         set y1 [expr {$index + $columns < $units ? $y + $pitch_y : $y + $unit_height}]
-        paint_rect metal3 $x $y $x1 $y1
+        rect metal3 $x $y $x1 $y1
 
         # Bridge the top plate to the unit below or to the bus
         lassign [plate_span $x] plate_x0 plate_x1
         set bridge_y0 [expr {$row == 0 ? $bus_height - 0.5 : $y - $pitch_y + $unit_height - $plate_inset - 0.5}]
-        paint_rect metal4 $plate_x0 $bridge_y0 $plate_x1 [expr {$y + $plate_inset + 0.5}]
+        rect metal4 $plate_x0 $bridge_y0 $plate_x1 [expr {$y + $plate_inset + 0.5}]
     }
 
     # Draw the plate buses along the pin edge
     set bus_width [expr {($columns - 1) * $pitch_x + $unit_width}]
-    paint_rect metal3 0 0 $bus_width $row_base
-    paint_rect metal4 0 0 $bus_width $bus_height
+    rect metal3 0 0 $bus_width $row_base
+    rect metal4 0 0 $bus_width $bus_height
 
     pin TOP metal4 0 0 $bus_width $bus_height
     pin BOTTOM metal3 0 0 $bus_width $bus_height
@@ -135,14 +123,14 @@ proc core_caps::draw_decap {{cell mamcp_core_decap}} {
 
         # Join each column's VIN plates down to the bus
         lassign [plate_span $x] plate_x0 plate_x1
-        paint_rect metal4 $plate_x0 [expr {$bus_height - 0.5}] $plate_x1 \
+        rect metal4 $plate_x0 [expr {$bus_height - 0.5}] $plate_x1 \
             [expr {$top_row + $plate_inset + 0.5}]
     }
 
     # Join the bottom plates of each row into its supply
-    paint_rect metal3 0 0 $width [expr {$row_base + $unit_height}]
-    paint_rect metal3 0 $top_row $width $top_edge
-    paint_rect metal4 0 0 $width $bus_height
+    rect metal3 0 0 $width [expr {$row_base + $unit_height}]
+    rect metal3 0 $top_row $width $top_edge
+    rect metal4 0 0 $width $bus_height
 
     pin VIN metal4 0 0 $width $bus_height
     pin VSSD metal3 0 0 $width $bus_height
@@ -195,7 +183,7 @@ proc core_caps::half_rect {side layer x0 y0 x1 y1} {
     if {$side eq "right"} {
         lassign [list [expr {$doubler_width - $x1}] [expr {$doubler_width - $x0}]] x0 x1
     }
-    paint_rect $layer $x0 $y0 $x1 $y1
+    rect $layer $x0 $y0 $x1 $y1
 }
 
 # Return a device's stripe span on the outer or inner side of its centre
@@ -423,7 +411,7 @@ proc core_caps::substrate_ring {x0 y0 x1 y1 width} {
         $x0 [expr {$y1 - $width}] $x1 $y1 \
         $x0 $y0 [expr {$x0 + $width}] $y1 \
         [expr {$x1 - $width}] $y0 $x1 $y1] {
-        paint_rect metal1 $a0 $b0 $a1 $b1
+        rect metal1 $a0 $b0 $a1 $b1
     }
     set inner0 [expr {$x0 + 0.2}]
     set inner1 [expr {$x1 - 0.2}]
@@ -434,14 +422,14 @@ proc core_caps::substrate_ring {x0 y0 x1 y1 width} {
         $inner0 [expr {$high - 0.6}] $inner1 $high \
         $inner0 $low [expr {$inner0 + 0.6}] $high \
         [expr {$inner1 - 0.6}] $low $inner1 $high] {
-        paint_rect psubdiff $a0 $b0 $a1 $b1
-        paint_rect locali $a0 $b0 $a1 $b1
+        rect psubdiff $a0 $b0 $a1 $b1
+        rect locali $a0 $b0 $a1 $b1
         set c0 [expr {$a0 + 0.215}]
         set d0 [expr {$b0 + 0.215}]
         set c1 [expr {$a1 - 0.215}]
         set d1 [expr {$b1 - 0.215}]
-        paint_rect psubdiffcont $c0 $d0 $c1 $d1
-        paint_rect viali $c0 $d0 $c1 $d1
+        rect psubdiffcont $c0 $d0 $c1 $d1
+        rect viali $c0 $d0 $c1 $d1
     }
 }
 
@@ -465,17 +453,17 @@ proc core_caps::draw_doubler {{cell mamcp_core_doubler}} {
 
     # Join the reservoir bottom plates across the axis
     set inner_right [expr {$pitch_x + $unit_width}]
-    paint_rect metal3 $inner_right $field_base [expr {$width - $inner_right}] [expr {$field_base + 30.4}]
+    rect metal3 $inner_right $field_base [expr {$width - $inner_right}] [expr {$field_base + 30.4}]
 
     # Ring the devices with substrate ties and double its bottom side on metal2
     substrate_ring 0 0 $width $ring_top 1.0
-    paint_rect metal1 0 0 $width 4
-    paint_rect metal2 0 0 $width 4
-    paint_rect via1 0.3 0.3 [expr {$width - 0.3}] 3.7
+    rect metal1 0 0 $width 4
+    rect metal2 0 0 $width 4
+    rect via1 0.3 0.3 [expr {$width - 0.3}] 3.7
 
     # Run the supply buses across the cell
     foreach bus [list $bus_vin $bus_vssd $bus_vh] {
-        paint_rect metal3 0 [lindex $bus 0] $width [lindex $bus 1]
+        rect metal3 0 [lindex $bus 0] $width [lindex $bus 1]
     }
 
     # Label the pins

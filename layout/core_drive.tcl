@@ -1,6 +1,8 @@
 # Pump core drivers
 
 namespace eval core_drive {
+    namespace path ::paint
+
     # Generator geometry in um for each device kind: well margin outside the guard ring centre line,
     # guard ring centre line to outer strip centre, and gate pad row offsets beyond the strip ends.
     variable geometry
@@ -12,24 +14,6 @@ namespace eval core_drive {
         nfet_g5v0d10v5 {0.325 0.67 0.16 0.39}
         nfet_05v0_nvt  {0.325 0.67 0.16 0.39}
     }
-}
-
-# Round to the 5 nm grid
-proc core_drive::grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-# Paint one rectangle in um
-proc core_drive::rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-# Paint a pin and make it a port
-proc core_drive::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5um 0 0 0 c $layer
-    port make
 }
 
 # Generate a device away from the cell, to be placed later

@@ -1,20 +1,8 @@
 # Pump core switch cells
 
 namespace eval core_switch {
+    namespace path ::paint
     namespace export mamcp_core_cts_draw mamcp_core_keep_draw
-}
-
-# Paint one rectangle given in um
-proc core_switch::rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# Label a pin rectangle and make it a port
-proc core_switch::pin {name layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name FreeSans 0.4um 0 0 0 c $layer
-    port make
 }
 
 # Place a kit device with its origin at (x, y) um

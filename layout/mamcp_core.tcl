@@ -1,11 +1,12 @@
 # Pump core layout
 
 set layout_folder [file dirname [file normalize [info script]]]
-foreach part {core_caps core_switch core_drive} {
+foreach part {paint core_caps core_switch core_drive} {
     source [file join $layout_folder $part.tcl]
 }
 
 namespace eval core {
+    namespace path ::paint
     # flying-capacitor units, as in the schematic
     variable fly_units 28
 
@@ -33,12 +34,6 @@ namespace eval core {
 
     # stage-node links over the row, on metal4
     variable link_y {40 48}
-}
-
-# Paint one rectangle in um
-proc core::rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
 }
 
 # Stack metals and vias over a pad, from one metal level to another
@@ -84,6 +79,13 @@ proc core::drop {net x1 x2 top} {
     }
 }
 
+# Take a metal3 pin from a cell edge to a pad, and drop it from there to its track
+proc core::tap {net x1 x2 y1 y2 edge} {
+    rect metal3 [expr {min($x1, $edge)}] $y1 [expr {max($x2, $edge)}] $y2
+    stack 3 4 $x1 $y1 $x2 $y2
+    drop $net $x1 $x2 $y2
+}
+
 # Draw each channel track between its outermost drops, the supplies and P1 from the left edge
 proc core::tracks {} {
     variable track
@@ -124,12 +126,8 @@ proc core::plate {instance input output} {
     set x0 $x($instance)
 
     # supplies and input from the left edge
-    rect metal3 [expr {$x0 - 5}] 24.4 $x0 29
-    stack 3 4 [expr {$x0 - 5}] 24.4 [expr {$x0 - 1}] 28.4
-    drop VIN [expr {$x0 - 5}] [expr {$x0 - 1}] 28.4
-    rect metal3 [expr {$x0 - 10}] 4.2 $x0 8.4
-    stack 3 4 [expr {$x0 - 10}] 4.2 [expr {$x0 - 6}] 8.2
-    drop VSSD [expr {$x0 - 10}] [expr {$x0 - 6}] 8.2
+    tap VIN [expr {$x0 - 5}] [expr {$x0 - 1}] 24.4 28.4 $x0
+    tap VSSD [expr {$x0 - 10}] [expr {$x0 - 6}] 4.2 8.2 $x0
     if {$input eq "P1"} {
         rect metal2 [expr {$x0 - 13}] 13.4 $x0 14.51
         stack 2 4 [expr {$x0 - 13}] 13.2 [expr {$x0 - 11.6}] 14.6
@@ -160,9 +158,7 @@ proc core::switch {instance from to line keep gate} {
     name $gate metal4 [expr {$x0 + 19.5}] 12.75 [expr {$x0 + 20.5}] 13.75
 
     # gate line
-    rect metal3 [expr {$x0 - 4}] 4.9 $x0 8.9
-    stack 3 4 [expr {$x0 - 4}] 4.9 [expr {$x0 - 2.5}] 8.9
-    drop $line [expr {$x0 - 4}] [expr {$x0 - 2.5}] 8.9
+    tap $line [expr {$x0 - 4}] [expr {$x0 - 2.5}] 4.9 8.9 $x0
 
     # FROM, up to its stage-node link or down to VIN
     rect metal2 [expr {$x0 - 12}] 3.95 $x0 7.95
@@ -219,15 +215,9 @@ proc core::shift {instance gate high low} {
     set x1 [expr {$x0 + 31.62}]
 
     name $gate metal2 $x0 18.125 [expr {$x0 + 1.7}] 19.125 1
-    rect metal3 [expr {$x0 - 5}] 14.895 $x0 18.995
-    stack 3 4 [expr {$x0 - 5}] 14.895 [expr {$x0 - 1}] 18.895
-    drop VIN [expr {$x0 - 5}] [expr {$x0 - 1}] 18.895
-    rect metal3 [expr {$x0 - 10}] 4.2 $x0 8.2
-    stack 3 4 [expr {$x0 - 10}] 4.2 [expr {$x0 - 6}] 8.2
-    drop VSSD [expr {$x0 - 10}] [expr {$x0 - 6}] 8.2
-    rect metal3 [expr {$x0 - 13.5}] 26.365 $x0 29.365
-    stack 3 4 [expr {$x0 - 13.5}] 26.365 [expr {$x0 - 11.5}] 29.365
-    drop VH [expr {$x0 - 13.5}] [expr {$x0 - 11.5}] 29.365
+    tap VIN [expr {$x0 - 5}] [expr {$x0 - 1}] 14.895 18.895 $x0
+    tap VSSD [expr {$x0 - 10}] [expr {$x0 - 6}] 4.2 8.2 $x0
+    tap VH [expr {$x0 - 13.5}] [expr {$x0 - 11.5}] 26.365 29.365 $x0
 
     # keeper phase down from the bottom edge
     rect metal3 [expr {$x0 + 20.615}] -1.6 [expr {$x0 + 21.805}] 0.5
@@ -235,9 +225,7 @@ proc core::shift {instance gate high low} {
     drop $high [expr {$x0 + 20.615}] [expr {$x0 + 21.805}] -0.4
 
     # gate line to the right
-    rect metal3 $x1 17.54 [expr {$x1 + 4}] 20.54
-    stack 3 4 [expr {$x1 + 2}] 17.54 [expr {$x1 + 4}] 20.54
-    drop $low [expr {$x1 + 2}] [expr {$x1 + 4}] 20.54
+    tap $low [expr {$x1 + 2}] [expr {$x1 + 4}] 17.54 20.54 $x1
     ground [expr {$x0 + 2}] [expr {$x0 + 29}]
 }
 
@@ -256,9 +244,7 @@ proc core::keep {} {
     drop Q3 [expr {$x1 + 3.5}] [expr {$x1 + 5}] 32
 
     # GH2 from the left edge
-    rect metal3 [expr {$x0 - 3.5}] 11.75 $x0 13.25
-    stack 3 4 [expr {$x0 - 3.5}] 11.75 [expr {$x0 - 2}] 13.25
-    drop GH2 [expr {$x0 - 3.5}] [expr {$x0 - 2}] 13.25
+    tap GH2 [expr {$x0 - 3.5}] [expr {$x0 - 2}] 11.75 13.25 $x0
 
     # VSS from the left edge, round the VIN stub
     rect metal2 [expr {$x0 - 7}] 2.7 $x0 6.7
@@ -280,9 +266,7 @@ proc core::foot {} {
     variable x
     set x0 $x(foot)
     name RUN metal2 $x0 10.55 [expr {$x0 + 1.7}] 11.55 1
-    rect metal3 [expr {$x0 + 18.19}] 11.2 [expr {$x0 + 24}] 19.1
-    stack 3 4 [expr {$x0 + 20}] 11.2 [expr {$x0 + 24}] 15.2
-    drop VSSD [expr {$x0 + 20}] [expr {$x0 + 24}] 15.2
+    tap VSSD [expr {$x0 + 20}] [expr {$x0 + 24}] 11.2 15.2 [expr {$x0 + 18.19}]
     ground [expr {$x0 + 2}] [expr {$x0 + 16}]
 }
 
@@ -294,15 +278,9 @@ proc core::doubler {} {
     set x1 [expr {$x0 + 130.86}]
 
     # rails from the left edge, each to its track, VIN and VSSD shared with the decoupling
-    rect metal3 [expr {$x0 - 12}] 7 $x0 11
-    stack 3 4 [expr {$x0 - 12}] 7 [expr {$x0 - 9}] 11
-    drop VIN [expr {$x0 - 12}] [expr {$x0 - 9}] 11
-    rect metal3 [expr {$x0 - 8}] 12 $x0 16
-    stack 3 4 [expr {$x0 - 8}] 12 [expr {$x0 - 5}] 16
-    drop VSSD [expr {$x0 - 8}] [expr {$x0 - 5}] 16
-    rect metal3 [expr {$x0 - 4}] 17 $x0 21
-    stack 3 4 [expr {$x0 - 4}] 17 [expr {$x0 - 1}] 21
-    drop VH [expr {$x0 - 4}] [expr {$x0 - 1}] 21
+    tap VIN [expr {$x0 - 12}] [expr {$x0 - 9}] 7 11 $x0
+    tap VSSD [expr {$x0 - 8}] [expr {$x0 - 5}] 12 16 $x0
+    tap VH [expr {$x0 - 4}] [expr {$x0 - 1}] 17 21 $x0
 
     # plate inputs
     rect metal2 [expr {$x0 - 17}] 5 $x0 6
