@@ -40,7 +40,7 @@ bload vload 0 i={iload}*min(1, max(v(vload), 0)/0.2)*u(time-{tload})
 .control
 set num_threads=1
 save v(vout) i(vsrc) i(vsense) v(xtop.p1) v(vin) v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.xcore.n3)
-tran 1n 6.5u
+tran 1n 9.5u
 rusage time
 write core.raw
 .endc
