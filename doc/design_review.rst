@@ -96,3 +96,72 @@ Second review
        count only once RUN is high.
      - ``pgth`` prints ``cmp_after_pd``, and the ``rewake`` bench wakes the macro with VOUT preset between the
        thresholds.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed from its netlists, benches and waveforms, with its pump bench run again at tt
+and ss_cold. Each finding names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The slow corner paired high MIM density with high resistance, so the function row at ss_cold and 0.9 V was
+       read with about 45 pF of flying capacitance. With low MIM density the loss term 3 IL/(f C) grows.
+     - high
+     - The slow corner is now high resistance with low MIM density, and the fast corner the reverse. Each flying
+       capacitor has 28 units instead of 22.
+     - Every row of ``signoff/mamcp.toml`` at the new corners, and the function row at ss_cold and 0.9 V.
+   * - The substrate PNP sat beside the switch junction, whose saturation current is about a hundred times the
+       PNP's, so forward junction current reached the next stage instead of the substrate.
+     - high
+     - The switch's FROM junction is left out of the MOS model, and the kit's PNP, its emitter sized to the junction,
+       takes its place in ``benches/substrate.inc``. Scaling the PNP a hundredfold to match the saturation current
+       also multiplied its junction capacitances and added about 100 uA at no load, so it is not scaled.
+     - ``wake`` prints ``substrate_charge_pc``, and rows c and d.
+   * - The pump bench read an unsettled VOUT, still falling about 30 mV/us at tt.
+     - medium
+     - The bench starts VOUT, the stage nodes and VH near their final levels and runs 10 us. ``mamcp/pump_post.py``
+       refuses a reading whose last two 1 us means differ by more than 5 mV, with a test on a settling signal.
+     - ``pump`` at every corner, ``tests/test_measure.py``.
+   * - No stray was estimated on the switch gates, gate lines or keeper phases, where each 10 fF costs about 1.7 %
+       of the kick.
+     - medium
+     - ``benches/core_schematic.inc`` estimates them for schematic runs. With them the pump collapsed at ss_cold and
+       0.9 V, so the boost capacitors grew to 0.58 pF, the keeper-phase capacitors to 12 um and the VH doubler to six
+       units a side. Each boost capacitor is drawn over its own switch, and doc/layout.rst sets the extracted values
+       beside the estimates.
+     - ``core`` at ss_cold and 0.9 V on the schematic, and every whole-circuit bench on the extracted core.
+   * - The top level reached into the core by schematic names for its PNPs, strays and switch currents.
+     - medium
+     - The layout labels N1 to N3, B1 to B3, VH, K1 to K4 and the gate and keeper-phase lines. The PNPs are in
+       ``benches/substrate.inc``, which every whole-circuit and core run includes, and the strays and switch-current
+       probes are in ``benches/core_schematic.inc``, for schematic runs only. The pump measurement prints the
+       backward charge only where the switches exist as devices, and says so otherwise.
+     - ``pump`` on the extracted core.
+   * - The core bench fed ideal phases and averaged with ``.meas avg``.
+     - medium
+     - The core bench drives the core through the phase generator itself, clocked at twice the slowest pump clock of
+       the whole circuit at 1.0 V, and reads VOUT through ``mamcp/pump_post.py``. Ideal phases at the typical gaps
+       had let the pump collapse at ss_cold, where the whole circuit held.
+     - ``core`` in ``signoff/mamcp_core.toml`` (row a_vout_core).
+   * - VOUT settles far slower than R_out C_out after a disturbance.
+     - medium
+     - Explained in doc/failures.rst: S4's gate is restored to VOUT by a keeper whose gate, N3, is only about VIN
+       below it in its on phase, so the gate's level relaxes in subthreshold. The benches start near the final levels
+       and run long enough for the settling check.
+     - A load step on the ``core`` bench, recorded in doc/failures.rst.
+   * - The comparator's delay and the crossings were recorded nowhere.
+     - low
+     - ``pgth`` prints ``cmp_delay_us``, and ``make crossings`` writes doc/crossings.rst.
+     - ``pgth`` and doc/crossings.rst.
+   * - On a fresh clone with no Python packages, ``make test`` stopped on a missing module.
+     - low
+     - The Makefile builds ``build/venv`` from requirements.txt and puts it first on the path of every bench, and CI
+       uses the same target.
+     - ``.ci/run`` on a clean clone.

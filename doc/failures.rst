@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met in simulation, with its cause and the fix. Figures name the bench that showed them.
-All of them come from schematic netlists.
+All of them come from schematic netlists, except where an entry names the extracted core.
 
 Pump core
 ---------
@@ -52,6 +52,46 @@ Overhead that scales with the clock
    Almost all of it scales with the clock, while the output resistance depends on f times C and on the switches. The
    clock is now halved and the flying capacitors doubled to 40 pF, and the charge saved pays for 100 um switches.
    The same bench gave 3.43 V at 58.6 % at tt, 2.86 V at ss_cold, 50 % at ff_hot, and 198 uA at no load.
+
+Unsettled reading at the new slow corner
+   With the slow corner moved to low MIM density, the ``pump`` bench at ss_cold and 0.9 V read 2.58 V, but VOUT was
+   still moving by tens of mV/us. A 10 us run of the same circuit settled at 2.70 V (old junction model, no gate
+   strays). The bench now starts VOUT, the stage nodes and VH near their final levels and runs 10 us, and its
+   measurement refuses a reading whose last two 1 us means differ by more than 5 mV. Each flying capacitor grew to 28
+   units, which gave 2.78 V in the same run.
+
+Substrate PNP scaled to the junction's saturation current
+   The kit's ``pnp_05v5_W3p40L3p40`` has about a hundredth of the saturation current of the switch's drain junction,
+   so a first model used 100 PNP units per switch. The units also multiplied the PNP's junction capacitances, and the
+   core drew 255 uA at no load instead of 153 uA (``core`` at tt, schematic). One unit, whose emitter is about the
+   size of the junction, now stands for it.
+
+Gate and keeper-phase strays collapse the pump at ss_cold
+   With 25 fF estimated on each switch gate, 60 fF on each gate line and 20 to 30 fF on each keeper phase, the ``core``
+   bench at ss_cold and 0.9 V fell from 3.2 V towards 2.1 V and kept falling. The gate strays alone cost 0.3 V. The
+   kick of 0.34 pF against the gate and its wiring left too little overdrive to hold the switches on. Boost
+   capacitors of 0.58 pF with the doubler doubled to six units a side held 2.74 V on the same bench (a larger boost
+   capacitor alone gave 2.54 V, because VH sagged), at a cost of about 10 uA at no load.
+
+Ideal phases on the core bench
+   A ``core`` bench fed with pulse sources at the typical gaps let the pump collapse at ss_cold, while the whole circuit
+   held, because the level shifters' delay there outgrows a typical lead. The bench now drives the core through the
+   phase generator itself.
+
+Slow settling at ss_cold
+   With 0.34 pF boost capacitors VOUT settled at ss_cold with a time constant of about 3 us, several times R_out C_out.
+   S4's gate K4 sat up to 0.17 V above VOUT and relaxed towards it only slowly, because S4's keeper has N3 on its gate,
+   only about VIN below VOUT in its on phase, so it restores K4 in subthreshold. With the 0.58 pF boost capacitors a
+   load step from 50 to 100 uA at ss_cold and 1.0 V (``core`` bench, schematic with estimated strays) settles with a
+   single time constant of about 0.7 us, against 0.55 us for R_out C_out. The benches still start near their final
+   levels, because the ss_cold case at 0.9 V remains slow.
+
+Drawn core costs more than the estimates
+   On the ``core`` bench at tt with no load the extracted core drew 189 uA, against 162 uA for the schematic with the
+   estimated strays and 119 uA for the bare schematic. The plate lines' metal3 to substrate, the gate lines, the gates'
+   coupling to their lines and the keeper phases account for most of it (doc/layout.rst). Channel tracks that ran the
+   whole width of the core were cut to the reach of their drops. Row f and the function row at ss_cold and 0.9 V are
+   not met on the extracted core, and stand in ``signoff/pending`` with their figures.
 
 Bias and oscillator
 -------------------
