@@ -2,6 +2,7 @@
 
 import argparse
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -84,7 +85,7 @@ def run(bench, corner, build):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
     print(f"running {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
-    print(result.stdout, end="", flush=True)
+    print(f"finished {bench} at {corner}", flush=True)
     table = folder / "spec" / "table.md"
     if result.returncode != 0 or not table.is_file():
         last = (result.stdout + result.stderr).strip().splitlines()
@@ -111,12 +112,13 @@ def main(arguments):
     parser.add_argument("--bench", action="append", choices=BENCHES, help="only these benches")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="only these corners")
     parser.add_argument("--build", type=Path, default=Path("build/crossings"))
+    parser.add_argument("--jobs", type=int, default=4, help="signoff sim runs at once")
     options = parser.parse_args(arguments)
-    results = []
+    points = [(bench, corner) for corner in options.corner or CORNERS for bench in options.bench or BENCHES]
     try:
-        for corner in options.corner or CORNERS:
-            for bench in options.bench or BENCHES:
-                results.append((bench, run(bench, corner, options.build)))
+        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+            found = list(pool.map(lambda point: run(*point, options.build), points))
+        results = [(bench, rows) for (bench, _), rows in zip(points, found)]
     except CrossingError as error:
         print(f"crossings failed: {error}")
         return 1
