@@ -39,7 +39,7 @@ test: venv
 	python -m pytest -q tests
 
 # one bench at one corner
-bench: venv
+bench: venv layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole sign-off, every configuration

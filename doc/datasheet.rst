@@ -2,10 +2,9 @@ mamcp datasheet
 ===============
 
 mamcp boosts a thermoelectric generator's 0.9 to 1.1 V into at least 2.7 V at 100 uA, with every capacitor on the
-die. A three-stage Dickson pump on 40 pF MIM flying capacitors does the boosting. Its four charge-transfer switches
+die. A three-stage Dickson pump on 50 pF MIM flying capacitors does the boosting. Its four charge-transfer switches
 are 5 V PMOS devices, each in an n-well tied to the node that it charges. Each switch gate is kicked down through a
-0.34 pF boost capacitor by a gate line that swings 0 to VH, where VH is about 2 VIN from a small cross-coupled
-doubler. Outside its own window each gate is tied to its well by a keeper, so that every switch is off before either
+0.58 pF boost capacitor by a gate line that swings 0 to VH, where VH is about 2 VIN from a cross-coupled doubler. Outside its own window each gate is tied to its well by a keeper, so that every switch is off before either
 of its plates moves.
 
 A beta-multiplier bias starves a five-stage ring oscillator. The phase generator halves its clock and makes the plate
@@ -50,23 +49,26 @@ Pins
 Operation
 ---------
 
-While PD is high every block is off, the plates sit at VSS and PG is low. VOUT stays connected to the power-good
+While PD is high every block is off and PG is low. The plate drivers' return is open, so the bottom plates are not
+driven and drift up towards VIN (0.89 V at ss_cold and 0.9 V in the ``pump`` bench before RUN rises). VOUT stays connected to the power-good
 divider, which draws about 1.5 uA from it. When PD falls, the bias starts within about 1 us, the oscillator follows,
 and RUN rises 16 oscillator clocks later. The pump then charges VOUT, and PG rises 10 sampling clocks after the
 comparator trips, at about 2.55 V. PG falls two low samples after VOUT drops below about 2.45 V, and at once when PD
 rises. The comparator is held in its rising-threshold state during power-down, and the sequencer counts power-good
 only once RUN is high, so PG never rises on the falling threshold after a short power-down.
 
-The pump runs at half the oscillator frequency, about 18 MHz at typical, 15 MHz at ss_cold and 12 MHz at ff_hot.
+The pump runs at half the oscillator frequency. At 1.0 V that is 18.1 MHz at tt, 16.0 MHz at ss_cold and 14.0 MHz
+at ff_hot, and the clock rises as VIN falls at tt and ff_hot (20.2 and 16.6 MHz at 0.9 V).
 
 Performance
 -----------
 
-Every figure in this section comes from one ``signoff run signoff/mamcp.toml`` on schematic netlists (no block is
-drawn yet), with the wire loads, strays and substrate PNPs of ``cells/mamcp_top.spice``. The pump figures are the
-``pump`` bench's, averaged over whole clock periods by ``mamcp/pump_post.py``.
+Every figure in this section comes from one ``signoff run signoff/mamcp.toml``, in which the pump core is the netlist
+extracted from its layout and the other blocks are schematics with the top level's estimated wire loads and the
+substrate PNPs of ``benches/substrate.inc``. The pump figures are the ``pump`` bench's, averaged over whole clock
+periods by ``mamcp/pump_post.py`` once the output has settled.
 
-.. list-table:: Steady state at 1.0 V input and 100 uA (``pump``)
+.. list-table:: Steady state at 1.0 V input and 100 uA (``pump``, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -76,39 +78,44 @@ drawn yet), with the wire loads, strays and substrate PNPs of ``cells/mamcp_top.
      - Ripple
      - Pump clock
    * - tt
-     - 3.43 V
-     - 591 uA
-     - 58.0 %
-     - 45 mV
+     - 3.44 V
+     - 672 uA
+     - 51.3 %
+     - 38 mV
      - 18.1 MHz
    * - ss_cold
-     - 3.41 V
-     - 562 uA
-     - 60.7 %
-     - 44 mV
+     - 3.30 V
+     - 634 uA
+     - 52.1 %
+     - 45 mV
      - 16.0 MHz
    * - ff_hot
-     - 3.31 V
-     - 578 uA
-     - 57.2 %
-     - 69 mV
+     - 3.50 V
+     - 655 uA
+     - 53.4 %
+     - 44 mV
      - 14.0 MHz
 
-At 0.9 V input and 100 uA VOUT is 2.93 V at tt, 2.81 V at ss_cold and 2.93 V at ff_hot. With no load at tt the macro
-draws 211 uA and VOUT sits at 3.92 V. No switch returned more than 0.03 % of the load charge per period at any
-corner. In power-down at ff_hot and 1.1 V it draws 1.21 uA.
+At 0.9 V input and 100 uA VOUT is 2.80 V at tt and 3.03 V at ff_hot. At ss_cold and 0.9 V the extracted core does
+not hold its output: VOUT collapses to 0.02 V, against the 2.7 V of the specification. At 1.1 V VOUT is 3.89 V at
+tt, 3.81 V at ss_cold and 3.88 V at ff_hot. With no load at tt the macro draws 266 uA, against the 220 uA of the
+specification, and VOUT sits at 3.91 V. In power-down at ff_hot and 1.1 V it draws 1.21 uA. The backward charge of
+each switch is printed only on schematic runs, where the switches exist as devices. On the last schematic run with
+the estimated strays no switch returned more than 0.4 % of the load charge per period.
 
 .. figure:: wake_tt.png
 
-   Wake-up at tt with 100 uA (``wake``, schematic, drawn by ``python3 -m mamcp.plots wake`` from its run folder). PD falls at 0.1 us, RUN rises near 1.2 us, and PG rises at
-   4.9 us with VOUT at 3.02 V. The comparator's response to a fast VOUT ramp takes most of the time between the
-   threshold crossing and PG.
+   Wake-up at tt with 100 uA (``wake``, extracted core, drawn by ``python3 -m mamcp.plots wake`` from its run
+   folder). PD falls at 0.1 us, the pump starts near 1.2 us, and PG rises at 5.2 us. The comparator's delay of 1.6 to
+   2.5 us after VOUT crosses its threshold (``pgth``, tt, 30 mismatch samples) takes most of the time between the
+   crossing and PG.
 
 .. figure:: ripple_tt.png
 
-   VOUT over three pump periods at tt with 100 uA (``pump``, schematic, drawn by ``python3 -m mamcp.plots ripple``). S4 feeds the output during P1 only.
+   VOUT over three pump periods at tt with 100 uA (``pump``, extracted core, drawn by ``python3 -m mamcp.plots
+   ripple``). S4 feeds the output during P1 only.
 
-.. list-table:: Wake-up and power-good (``wake``, ``pgth``, ``powerup``)
+.. list-table:: Wake-up and power-good (``wake``, ``pgth``, ``powerup``, extracted core except ``pgth``)
    :header-rows: 1
 
    * - Figure
@@ -116,31 +123,38 @@ corner. In power-down at ff_hot and 1.1 V it draws 1.21 uA.
      - ss_cold
      - ff_hot
    * - PD falling to PG rising, 1.0 V, 100 uA
-     - 4.82 us
-     - 7.56 us
-     - 4.23 us
+     - 5.07 us
+     - 8.84 us
+     - 4.02 us
    * - PD falling to VOUT at 2.0 V, 0.9 V, 20 uA
-     - 2.69 us
-     - 4.75 us
-     - 2.12 us
+     - 5.51 us
+     - never (unmet)
+     - 2.13 us
+   * - Charge lost to the substrate during that wake-up
+     - 2.5 nC
+     - 7.8 nC
+     - 0.8 nC
    * - PG rising threshold, 30 mismatch samples
      - 2.518 to 2.575 V
+     -
+     -
+   * - Comparator delay after a 10 ns VOUT step through the rising threshold, 30 mismatch samples
+     - 1.62 to 2.48 us
      -
      -
 
 Simulation time
 ---------------
 
-Each whole-circuit bench runs one ngspice thread. The analysis times at tt from the same run are 239 s for
-``pump`` at 1.0 V and 100 uA, 286 s with no load, 221 s for ``wake`` at 1.0 V, 277 s for ``powerup``, 197 s for
-``rewake`` and 242 s for ``stress`` (ff_hot). The block benches are shorter: 45 s for ``bias`` and 7 s for one
-``pgth`` sample. The spec check of that run took 24 minutes on 8 cores. Since the ``wake`` bench stops once its
-figures are decided, the same check in ``.ci/run`` on a clean clone took 16 minutes, with the same worst figures.
+Each whole-circuit bench runs one ngspice thread. With the extracted core and eight runs sharing the machine, the
+analysis times at tt were 669 to 956 s for ``pump`` (10 us), 330 s for ``wake`` at 1.0 V and 100 uA, 634 s for
+``powerup``, 379 s for ``rewake`` and 495 s for ``stress`` at ff_hot. The spec check of that run took 35 minutes on
+8 cores, more than the 30 minutes that CI aims at, mostly because the ``pump`` bench now runs 10 us to settle.
 
 Area
 ----
 
-The core has not been drawn yet, so the area is an estimate from its MIM capacitance, which dominates it. The flying
-capacitors take 66 units of 30 by 30 um (59,400 um2). The VH doubler and its reservoir, the decoupling and the boost
-capacitors take about 16,000 um2 more. Counting the blocks' own capacitors and devices, the macro will be near
-0.09 mm2.
+The drawn core measures 704 by 339 um, 0.239 mm2 as signoff gives it (``mamcp_core.area_um2``), of which the three
+flying capacitors take 84 units of 30 by 30 um. doc/layout.rst shows it. The bias, oscillator, sequencer, phase
+generator and comparator are not drawn yet, and their devices and the comparator's divider are expected to add
+under 0.02 mm2.

@@ -90,8 +90,16 @@ Drawn core costs more than the estimates
    On the ``core`` bench at tt with no load the extracted core drew 189 uA, against 162 uA for the schematic with the
    estimated strays and 119 uA for the bare schematic. The plate lines' metal3 to substrate, the gate lines, the gates'
    coupling to their lines and the keeper phases account for most of it (doc/layout.rst). Channel tracks that ran the
-   whole width of the core were cut to the reach of their drops. Row f and the function row at ss_cold and 0.9 V are
-   not met on the extracted core, and stand in ``signoff/pending`` with their figures.
+   whole width of the core were cut to the reach of their drops, which took the whole circuit at tt from 294 to 266 uA
+   at no load (``pump``, extracted). That is still above the 220 uA of row f.
+
+Extracted core dead at ss_cold and 0.9 V
+   On the extracted core the whole circuit at ss_cold and 0.9 V collapses to 0.02 V under 100 uA (``pump``, also with
+   the load delayed to 4 us) and never reaches 2.0 V with 20 uA (``wake``), while 7.8 nC goes to the substrate. Before
+   the load, N1 sits below VIN and VH at 1.2 to 1.3 V instead of about 1.55 V, so the switches run as the substrate
+   PNPs' diodes. The schematic with the estimated strays held about 2.69 V, so the extra load that the drawn gate
+   lines, keeper phases and VH carry is the suspect. The function row and rows d and f stand in ``signoff/pending``
+   with their figures.
 
 Bias and oscillator
 -------------------
