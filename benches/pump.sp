@@ -5,7 +5,7 @@ mamcp pump, steady state
 
 * wake from power-down, then load once the pump runs
 vpd pd_s 0 pwl(0 {vdd} 50n {vdd} 52n 0)
-* Start VOUT, the stage nodes and VH near their final levels, because one mode settles in about 3 us at ss_cold.
+* Start VOUT, the stage nodes and VH near their final levels, because VOUT settles slowly at ss_cold.
 .ic v(vout)={vout0} v(xtop.xcore.vh)={1.8*vdd}
 + v(xtop.xcore.n1)={vdd+(vout0-vdd)*0.5/3-vdd/2} v(xtop.xcore.n2)={vdd+(vout0-vdd)*1.5/3-vdd/2}
 + v(xtop.xcore.n3)={vdd+(vout0-vdd)*2.5/3-vdd/2}

@@ -20,15 +20,6 @@ def rising_edges(time, clock, threshold):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def window(edges, start, periods):
-    """The first edge at or after start and the edge that whole periods later."""
-    edges = np.asarray(edges, float)
-    after = edges[edges >= start]
-    if periods < 1 or after.size < periods + 1:
-        raise MeasureError(f"{periods} whole periods after {start:.4g} s are wanted, and {max(after.size - 1, 0)} are there")
-    return after[0], after[periods]
-
-
 def _inside(time, signal, begin, end):
     """The samples between begin and end, with the ends interpolated in."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)

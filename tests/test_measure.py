@@ -39,18 +39,11 @@ def test_rising_edges_are_the_clock_periods(square):
 
 def test_square_wave_ripple_and_mean(square):
     edges = measure.rising_edges(square["time"], square["v(clk)"], 0.5)
-    begin, end = measure.window(edges, 100e-9, 5)
+    begin, end = edges[3], edges[8]
     assert end - begin == pytest.approx(5 * PERIOD, rel=1e-6)
     assert measure.ripple(square["time"], square["v(vout)"], begin, end) == pytest.approx(0.080, abs=1e-4)
     # High for 30 % of the period: 3.00 + 0.3 * 0.08, with the 0.1 ns edges adding under 0.1 mV.
     assert measure.mean(square["time"], square["v(vout)"], begin, end) == pytest.approx(3.024, abs=2e-4)
-
-
-def test_window_wants_whole_periods():
-    edges = PERIOD * np.arange(5)
-    assert measure.window(edges, 0.5 * PERIOD, 2) == pytest.approx((PERIOD, 3 * PERIOD))
-    with pytest.raises(measure.MeasureError):
-        measure.window(edges, 0.5 * PERIOD, 4)
 
 
 def settling(tau, length=4e-6):
@@ -124,10 +117,26 @@ def test_missing_raw_file_fails(tmp_path):
         rawfile.read(tmp_path / "absent.raw")
 
 
-def test_pump_figures_need_the_switch_currents(square, tmp_path):
-    vectors = {"time": square["time"], "v(xtop.p1)": square["v(clk)"], "v(vout)": square["v(vout)"],
-               "i(vsense)": np.full_like(square["time"], 100e-6), "i(vsrc)": square["i(vsrc)"]}
-    with pytest.raises(measure.MeasureError, match="switch|periods"):
+def pump_vectors():
+    """3 us of a settled 3.0 V output with 20 mV of ripple at a 50 ns pump period, 100 uA out and 500 uA in."""
+    time = np.linspace(0, 3e-6, 30001)
+    phase = (time % 50e-9) < 25e-9
+    return {"time": time, "v(xtop.p1)": 1.0 * phase, "v(vout)": 3.0 + 0.02 * phase,
+            "i(vsense)": np.full_like(time, 100e-6), "i(vsrc)": np.full_like(time, -500e-6)}
+
+
+def test_pump_figures_without_switch_devices_leave_out_the_backward_charge():
+    found = pump_post.figures(pump_vectors(), 1.0, 100e-6)
+    assert found["vout_mean_v"] == pytest.approx(3.01, abs=1e-4)
+    assert found["efficiency_pct"] == pytest.approx(100 * 3.01 * 100e-6 / 500e-6, rel=1e-3)
+    assert found["average_periods"] == 20
+    assert not any(name.startswith("backward") for name in found)
+
+
+def test_pump_figures_need_every_switch_current_once_one_is_there():
+    vectors = pump_vectors()
+    vectors["i(@m.xtop.xcore.xs1.xs.msky130_fd_pr__pfet_g5v0d10v5[id])"] = np.zeros_like(vectors["time"])
+    with pytest.raises(measure.MeasureError, match="raw file has no"):
         pump_post.figures(vectors, 1.0, 100e-6)
 
 
