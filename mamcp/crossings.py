@@ -8,7 +8,7 @@ from pathlib import Path
 
 CONFIG = "crossings/crossings.toml"
 CORNERS = ("ss_hot", "ss_hot_swap", "ff_cold", "ff_cold_swap")
-BENCHES = ("bias", "phase", "pgth", "pd", "powerup", "rewake", "wake", "stress", "pump")
+BENCHES = ("pump", "wake", "powerup", "stress", "rewake", "pgth", "pd", "bias", "phase")
 RECORD = Path("doc/crossings.rst")
 HEADER = """Crossings
 =========
@@ -16,7 +16,9 @@ HEADER = """Crossings
 The benches of every built row were run once at the crossings of process, supply and temperature that the
 specification's ranges allow, with each resistor and capacitor pairing. This file is written by ``make crossings``
 (``python3 -m mamcp.crossings``), which runs ``signoff sim {config} BENCH --corner CORNER`` for each bench and
-corner below and copies the figures of signoff's row table, met or not.
+corner below. It copies the figures that each run printed, and the rows of signoff's row table, met or not. Rows
+that the specification names at one corner only (row f, the mismatch rows) have no entry in the table here, but the
+figures of their benches are printed.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +66,7 @@ class CrossingError(RuntimeError):
 def rows(table):
     """The data rows of signoff's table.md as lists of cells."""
     lines = [line for line in table.splitlines() if line.startswith("|")]
-    if len(lines) < 3 or not lines[1].startswith("|---"):
+    if len(lines) < 2 or not lines[1].startswith("|---"):
         raise CrossingError("the row table has no header")
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
     wanted = ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
@@ -80,30 +82,35 @@ def rows(table):
 
 
 def run(bench, corner, build):
-    """One signoff sim run; returns its row table's rows, or one row that says why it gave none."""
+    """One signoff sim run: the figure lines it printed and its row table's rows, or why it gave none."""
     folder = build / f"{bench}_{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
     print(f"running {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     print(f"finished {bench} at {corner}", flush=True)
+    printed = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
     table = folder / "spec" / "table.md"
     if result.returncode != 0 or not table.is_file():
         last = (result.stdout + result.stderr).strip().splitlines()
-        return [[f"{bench} bench", "", "", "", corner, f"run failed: {last[-1] if last else 'no output'}"]]
-    found = rows(table.read_text())
-    if not found:
-        return [[f"{bench} bench", "", "", "", corner, "no row was judged"]]
-    return found
+        return printed, [[f"{bench} bench", "", "", "", corner, f"run failed: {last[-1] if last else 'no output'}"]]
+    try:
+        return printed, rows(table.read_text())
+    except CrossingError as error:
+        return printed, [[f"{bench} bench", "", "", "", corner, f"row table unread: {error}"]]
 
 
 def record(results):
-    """The RST record of every figure."""
-    lines = [HEADER.format(config=CONFIG), ".. list-table::", "   :header-rows: 1", "",
+    """The RST record of every row and every printed figure."""
+    lines = [HEADER.format(config=CONFIG), "Rows", "----", "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Bench", "     - Row", "     - Limit", "     - Figure", "     - Where", "     - Status"]
-    for bench, found in results:
+    for bench, (_, found) in results:
         for row, limit, worst, unit, where, status in found:
             lines += [f"   * - ``{bench}``", f"     - {row}", f"     - {limit} {unit}".rstrip(),
                       f"     - {worst} {unit}".rstrip(), f"     - {where}", f"     - {status}"]
+    lines += ["", "Printed figures", "---------------", "", "Each line is one run, as ``signoff sim`` printed it.", "",
+              "::", ""]
+    for _, (printed, _) in results:
+        lines += [f"   {line}" for line in printed]
     return "\n".join(lines) + "\n"
 
 
@@ -112,18 +119,18 @@ def main(arguments):
     parser.add_argument("--bench", action="append", choices=BENCHES, help="only these benches")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="only these corners")
     parser.add_argument("--build", type=Path, default=Path("build/crossings"))
-    parser.add_argument("--jobs", type=int, default=4, help="signoff sim runs at once")
+    parser.add_argument("--jobs", type=int, default=5, help="signoff sim runs at once")
     options = parser.parse_args(arguments)
-    points = [(bench, corner) for corner in options.corner or CORNERS for bench in options.bench or BENCHES]
-    try:
-        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            found = list(pool.map(lambda point: run(*point, options.build), points))
-        results = [(bench, rows) for (bench, _), rows in zip(points, found)]
-    except CrossingError as error:
-        print(f"crossings failed: {error}")
-        return 1
+    points = [(bench, corner) for bench in options.bench or BENCHES for corner in options.corner or CORNERS]
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        found = list(pool.map(lambda point: run(*point, options.build), points))
+    results = [(bench, outcome) for (bench, _), outcome in zip(points, found)]
     RECORD.write_text(record(results))
     print(f"wrote {RECORD}")
+    failed = [row for _, (_, found) in results for row in found if row[5].startswith(("run failed", "row table unread"))]
+    if failed:
+        print(f"{len(failed)} runs gave no row table, and the record says so")
+        return 1
     return 0
 
 

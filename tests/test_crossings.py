@@ -19,12 +19,17 @@ def test_rows_keep_every_figure_met_or_not():
 
 
 def test_record_names_the_command_and_each_bench():
-    text = crossings.record([("pump", crossings.rows(TABLE))])
+    text = crossings.record([("pump", (["pump ss_hot vdd=0.9: vout_mean_v=2.61"], crossings.rows(TABLE)))])
     assert "signoff sim crossings/crossings.toml BENCH --corner CORNER" in text
     assert "   * - ``pump``\n     - mean VOUT\n     - at least 2.7 V\n     - 2.61 V\n     - ss_hot vdd=0.9\n" in text
+    assert "   pump ss_hot vdd=0.9: vout_mean_v=2.61\n" in text
 
 
-@pytest.mark.parametrize("table", ["", "| Row | Limit |\n|---|---|\n| a | b |\n",
+def test_header_only_table_has_no_rows():
+    assert crossings.rows(TABLE.split("\n| bias")[0]) == []
+
+
+@pytest.mark.parametrize("table", ["", "| Row | Limit |\n| a | b |\n", "| Row | Limit |\n|---|---|\n| a | b |\n",
                                    TABLE.replace("| met on the schematic |", "| met |extra|")])
 def test_garbled_table_fails(table):
     with pytest.raises(crossings.CrossingError):
