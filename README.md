@@ -33,7 +33,7 @@ specification names one corner.
 | Whole circuit at typical, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.44 V | tt |
 | Mean VOUT at 100 uA over 0.9 to 1.1 V input | at least 2.7 V | **0.02 V, unmet** | ss_cold, 0.9 V |
 | a, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.30 V | ss_cold |
-| a, the core alone on the phase generator at the slowest pump clock | at least 2.7 V | see below | |
+| a, the core alone on the phase generator at the slowest pump clock (core configuration) | at least 2.7 V | 3.30 V | ss_cold |
 | b, efficiency at 1.0 V and 100 uA | at least 45 % | 51.3 % | tt |
 | c, PD falling to PG rising | at most 10 us | 8.84 us | ss_cold |
 | c, VOUT when PG first rises | at least 2.4 V | 2.56 V | ss_cold |
