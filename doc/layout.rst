@@ -11,8 +11,7 @@ The last ``signoff run signoff/mamcp_core.toml`` ended in SIGNOFF PASS: zero DRC
 Magic's full rules, an LVS match, the core's row a met at every corner on the extracted netlist (3.30 V at ss_cold,
 3.50 V at best), and both planted faults caught, a wiring slip in the layout script by LVS and a flying-capacitor unit
 count (12 instead of 28 in the schematic and the layout alike) by the core's row at ss_cold (2.64 V in a ``signoff
-sim`` of a patched copy). Antennas,
-density and electromigration were not checked.
+sim`` of a patched copy). Antennas, density and electromigration were not checked.
 
 .. figure:: core_layout.png
 
