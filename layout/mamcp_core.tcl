@@ -208,7 +208,7 @@ proc core::links {} {
     name N3 metal4 [expr {$x(s3) + 27.25}] $y1 [expr {$x(s4) + 34.25}] $y2
 }
 
-# Wire a level shifter: supplies from the left, VH from the right, GH down, GL to the right
+# Wire a level shifter: supplies and VH from the left, GH down, GL to the right
 proc core::shift {instance gate high low} {
     variable x
     set x0 $x($instance)
