@@ -1,6 +1,7 @@
 """Run the benches of every built row at the crossing corners and write the record."""
 
 import argparse
+import json
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 import sys
@@ -92,11 +93,23 @@ def run(bench, corner, build):
     table = folder / "spec" / "table.md"
     if result.returncode != 0 or not table.is_file():
         last = (result.stdout + result.stderr).strip().splitlines()
-        return printed, [[f"{bench} bench", "", "", "", corner, f"run failed: {last[-1] if last else 'no output'}"]]
-    try:
-        return printed, rows(table.read_text())
-    except CrossingError as error:
-        return printed, [[f"{bench} bench", "", "", "", corner, f"row table unread: {error}"]]
+        found = [[f"{bench} bench", "", "", "", corner, f"run failed: {last[-1] if last else 'no output'}"]]
+    else:
+        try:
+            found = rows(table.read_text())
+        except CrossingError as error:
+            found = [[f"{bench} bench", "", "", "", corner, f"row table unread: {error}"]]
+    (folder / "outcome.json").write_text(json.dumps({"printed": printed, "rows": found}))
+    return printed, found
+
+
+def stored(bench, corner, build):
+    """The outcome of an earlier run of this bench and corner, or a row that says there is none."""
+    path = build / f"{bench}_{corner}" / "outcome.json"
+    if not path.is_file():
+        return [], [[f"{bench} bench", "", "", "", corner, "run failed: not run yet"]]
+    outcome = json.loads(path.read_text())
+    return outcome["printed"], outcome["rows"]
 
 
 def record(results):
@@ -116,15 +129,18 @@ def record(results):
 
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bench", action="append", choices=BENCHES, help="only these benches")
-    parser.add_argument("--corner", action="append", choices=CORNERS, help="only these corners")
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="run only these benches")
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="run only these corners")
     parser.add_argument("--build", type=Path, default=Path("build/crossings"))
     parser.add_argument("--jobs", type=int, default=5, help="signoff sim runs at once")
     options = parser.parse_args(arguments)
-    points = [(bench, corner) for bench in options.bench or BENCHES for corner in options.corner or CORNERS]
+
+    # Run the chosen points, and take every other point from its last run, so that the record stays whole.
+    chosen = [(bench, corner) for bench in options.bench or BENCHES for corner in options.corner or CORNERS]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        found = list(pool.map(lambda point: run(*point, options.build), points))
-    results = [(bench, outcome) for (bench, _), outcome in zip(points, found)]
+        fresh = dict(zip(chosen, pool.map(lambda point: run(*point, options.build), chosen)))
+    points = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    results = [(bench, fresh.get((bench, corner)) or stored(bench, corner, options.build)) for bench, corner in points]
     RECORD.write_text(record(results))
     print(f"wrote {RECORD}")
     failed = [row for _, (_, found) in results for row in found if row[5].startswith(("run failed", "row table unread"))]

@@ -34,3 +34,12 @@ def test_header_only_table_has_no_rows():
 def test_garbled_table_fails(table):
     with pytest.raises(crossings.CrossingError):
         crossings.rows(table)
+
+
+def test_stored_outcome_is_read_back_or_reported_missing(tmp_path):
+    printed, found = crossings.stored("pd", "ff_cold", tmp_path)
+    assert printed == [] and found[0][5] == "run failed: not run yet"
+    folder = tmp_path / "pd_ff_cold"
+    folder.mkdir()
+    (folder / "outcome.json").write_text('{"printed": ["pd ff_cold: iin_ua=1.1"], "rows": [["r", "at most 2", "1.1", "uA", "ff_cold", "met"]]}')
+    assert crossings.stored("pd", "ff_cold", tmp_path) == (["pd ff_cold: iin_ua=1.1"], [["r", "at most 2", "1.1", "uA", "ff_cold", "met"]])
