@@ -100,6 +100,8 @@ Extracted core dead at ss_cold and 0.9 V
    PNPs' diodes. The schematic with the estimated strays held about 2.69 V, so the extra load that the drawn gate
    lines, keeper phases and VH carry is the suspect. The function row and rows d and f stand in ``signoff/pending``
    with their figures.
+   At the crossings the same happens at ss and 70 C, where with low resistors and high MIM density the pump does
+   not even start at 1.0 V and 100 uA (doc/crossings.rst).
 
 Bias and oscillator
 -------------------

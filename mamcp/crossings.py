@@ -89,7 +89,7 @@ def run(bench, corner, build):
     print(f"running {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     print(f"finished {bench} at {corner}", flush=True)
-    printed = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
+    printed = [line for line in result.stdout.splitlines() if line.startswith((f"{bench} {corner} ", f"{bench} {corner}:"))]
     table = folder / "spec" / "table.md"
     if result.returncode != 0 or not table.is_file():
         last = (result.stdout + result.stderr).strip().splitlines()

@@ -56,6 +56,12 @@ rows stand in `signoff/pending` with their attempts, and doc/failures.rst and do
 far. The model row, the logic rows and the model-moving and logic faults are not built yet and stand there too. The
 stretch row for 0.8 V input is unmet at tt and ss_cold, where VOUT never reaches 2 V.
 
+`make crossings` ran every built row's bench once at ss with 0.9 V and 70 C and at ff with 1.1 V and 0 C, each with
+both resistor and capacitor pairings, on the extracted core (doc/crossings.rst). At both ss crossings the pump does
+not start at 0.9 V with 20 uA, and with low resistors and high MIM density it does not start at 1.0 V and 100 uA
+either. At ss with 70 C the function row reads 2.48 V at 0.9 V. Most pump runs there ran out of signoff's 30-minute
+time-out on a loaded machine and are not recorded. These items stand in `signoff/pending` too.
+
 The core's DRC, LVS and extraction are clean in `signoff/mamcp_core.toml`. Its area is about 0.24 mm2 (704 by 339 um,
 from signoff), and doc/layout.rst compares its extracted capacitances with the estimates that stood in for them.
 
@@ -75,6 +81,7 @@ To run the tests:
     make test
 
 `make layout` draws the pump core into `build/layout`, and the whole-circuit benches need it. `make signoff` draws
-it and runs the whole sign-off, which takes about an hour. `make crossings` runs every built row's bench at the
-crossings of process, supply and temperature and writes doc/crossings.rst, in about an hour. `.ci/run` installs
+it and runs the whole sign-off, which takes about 45 minutes on 8 cores, over the 30 minutes that CI aims at,
+because each `pump` run on the extracted core takes up to 16 CPU minutes. `make crossings` runs every built row's
+bench at the crossings of process, supply and temperature and writes doc/crossings.rst, in well over an hour. `.ci/run` installs
 what it needs, runs the tests and the sign-off, and prints the open items.
