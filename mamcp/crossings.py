@@ -19,7 +19,8 @@ specification's ranges allow, with each resistor and capacitor pairing. This fil
 (``python3 -m mamcp.crossings``), which runs ``signoff sim {config} BENCH --corner CORNER`` for each bench and
 corner below. It copies the figures that each run printed, and the rows of signoff's row table, met or not. Rows
 that the specification names at one corner only (row f, the mismatch rows) have no entry in the table here, but the
-figures of their benches are printed.
+figures of their benches are printed. A run of some benches or corners only (``--bench``, ``--corner``) takes
+every other point from its last run in ``build/crossings``.
 
 .. list-table::
    :header-rows: 1
