@@ -61,7 +61,8 @@ both resistor and capacitor pairings, on the extracted core (doc/crossings.rst).
 not start at 0.9 V with 20 uA, and with low resistors and high MIM density it does not start at 1.0 V and 100 uA
 either. At ss with 70 C the function row reads 2.48 V at 0.9 V. Most pump runs there ran out of signoff's 30-minute
 time-out on a loaded machine and are not recorded. These items stand in `signoff/pending` too. The record was written by a
-rerun of the `phase` bench alone, which takes every other point from the whole run before it.
+rerun of the `phase` bench alone over the stored outcomes of the whole run before it, which ran an earlier version
+of the script that kept no outcomes, so they were taken over once from the record that it wrote.
 
 The core's DRC, LVS and extraction are clean in `signoff/mamcp_core.toml`. Its area is about 0.24 mm2 (704 by 339 um,
 from signoff), and doc/layout.rst compares its extracted capacitances with the estimates that stood in for them.
