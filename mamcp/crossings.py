@@ -100,6 +100,7 @@ def run(bench, corner, build):
             found = rows(table.read_text())
         except CrossingError as error:
             found = [[f"{bench} bench", "", "", "", corner, f"row table unread: {error}"]]
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "outcome.json").write_text(json.dumps({"printed": printed, "rows": found}))
     return printed, found
 
