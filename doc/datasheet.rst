@@ -149,7 +149,8 @@ Simulation time
 Each whole-circuit bench runs one ngspice thread. With the extracted core and eight runs sharing the machine, the
 analysis times at tt were 669 to 956 s for ``pump`` (10 us), 330 s for ``wake`` at 1.0 V and 100 uA, 634 s for
 ``powerup``, 379 s for ``rewake`` and 495 s for ``stress`` at ff_hot. The spec check of that run took 35 minutes on
-8 cores, and 36 minutes in ``.ci/run`` on a clean clone, more than the 30 minutes that CI aims at, mostly because
+8 cores, and 26 minutes in ``.ci/run`` on a clean clone of an otherwise idle machine, where the whole of CI took
+33 minutes, more than the 30 minutes that CI aims at, mostly because
 the ``pump`` bench now runs 10 us to settle.
 
 Area

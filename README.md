@@ -83,7 +83,7 @@ To run the tests:
     make test
 
 `make layout` draws the pump core into `build/layout`, and the whole-circuit benches need it. `make signoff` draws
-it and runs the whole sign-off, which takes about 45 minutes on 8 cores, over the 30 minutes that CI aims at,
+it and runs the whole sign-off, which took 33 minutes on 8 cores in `.ci/run`, over the 30 minutes that CI aims at,
 because each `pump` run on the extracted core takes up to 16 CPU minutes. `make crossings` runs every built row's
 bench at the crossings of process, supply and temperature and writes doc/crossings.rst, in well over an hour. `.ci/run` installs
 what it needs, runs the tests and the sign-off, and prints the open items.
