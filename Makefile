@@ -10,7 +10,7 @@ VENV = build/venv
 # Put the project's own Python first, so that every bench's measurement script finds numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock layout test bench signoff crossings clean
+.PHONY: all venv lock layout ctrl rtl-tb rtl-lint test bench signoff crossings clean
 
 all: test
 
@@ -29,27 +29,42 @@ layout:
 		$(CURDIR)/layout/mamcp_core.tcl > magic.log 2>&1
 	test -s build/layout/mamcp_core.gds
 
+# place and route the sequencer and write its transistor netlist to build/ctrl/
+ctrl:
+	$(PYTHON) flow/ctrl_flow.py
+
+# sequencer testbench and reset test, on the RTL and its netlist
+rtl-tb:
+	bash rtl/run_tb.sh
+
+# lint the sequencer and its testbenches
+rtl-lint:
+	verilator --lint-only -Wall rtl/mamcp_ctrl.sv
+	verilator --lint-only -Wall --timing --top-module mamcp_ctrl_tb rtl/mamcp_ctrl_tb.sv rtl/mamcp_ctrl.sv
+	verilator --lint-only -Wall --timing --top-module mamcp_ctrl_reset_tb rtl/mamcp_ctrl_reset_tb.sv \
+		rtl/mamcp_ctrl_reset_lane.sv rtl/mamcp_ctrl.sv
+
 # copy the locked limits from the shared lock
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 	$(SIGNOFF) lock
 
 # unit tests of the measurement code
-test: venv
+test: venv rtl-lint
 	python -m pytest -q tests
 
 # one bench at one corner
-bench: venv layout
+bench: venv layout ctrl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # whole sign-off, every configuration
-signoff: venv layout
+signoff: venv layout ctrl
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
 # every built row's bench once at the crossings, recorded in doc/crossings.rst (about an hour on 8 cores)
-crossings: venv layout
+crossings: venv layout ctrl
 	python -m mamcp.crossings
 
 clean:

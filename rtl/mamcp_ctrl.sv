@@ -1,6 +1,6 @@
 // mamcp start-up sequencer
 module mamcp_ctrl #(
-    parameter int RUN_DELAY = 4,
+    parameter int RUN_DELAY = 2,
     parameter int SET_SAMPLES = 2,
     parameter int CLEAR_SAMPLES = 2
 ) (

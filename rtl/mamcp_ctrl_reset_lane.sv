@@ -56,10 +56,10 @@ module mamcp_ctrl_reset_lane #(
         join
     end
 
-    // Divide the oscillator by four, first rising two oscillator edges after the clear ends
+    // Divide the oscillator by eight, first rising four oscillator edges after the clear ends
     always @(posedge osc) osc_edges <= ((pd || !rdy) && !FreeClock) ? 0 : osc_edges + 1;
 
-    always @(osc_edges or pd or rdy) clk = (FreeClock || (!pd && rdy)) && osc_edges % 4 >= 2;
+    always @(osc_edges or pd or rdy) clk = (FreeClock || (!pd && rdy)) && osc_edges % 8 >= 4;
 
     always @(posedge clk) if (!pd && rdy) released_edges <= released_edges + 1;
 

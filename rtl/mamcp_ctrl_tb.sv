@@ -3,14 +3,14 @@
 
 module mamcp_ctrl_tb;
 
-    localparam int RunDelay = 4;
+    localparam int RunDelay = 2;
     localparam int SetSamples = 2;
     localparam int ClearSamples = 2;
     localparam int RandomCycles = 100000;
     localparam int ReportedFailures = 20;
 
-    // Clock of 36 MHz divided by four
-    localparam realtime Period = 4000.0 / 36.0;
+    // Clock of 36 MHz divided by eight
+    localparam realtime Period = 8000.0 / 36.0;
     localparam realtime Settle = 5.0;
     localparam realtime NearEdge = 1.0;
 

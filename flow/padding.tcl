@@ -1,0 +1,5 @@
+# Tie cell padding
+
+# Keep a site clear on each side of the tie cell
+# A conb_1 beside some cells breaks the kit's npc.2 rule.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
