@@ -374,3 +374,7 @@ Each line is one run, as ``signoff sim`` printed it.
    phase ss_hot_swap: vs=0.9, tstop_run=1.3005e-06, gpp_1=1.9154e-09, gpp_5=1.911e-09, gqp_1=1.9696e-09, gqp_5=1.9604e-09, ld1_1=1.9734e-09, ld1_5=1.974e-09, lg1_1=2.0227e-09, lg1_5=2.0177e-09, ld2_1=2.0182e-09, ld2_5=2.0173e-09, lg2_1=1.9816e-09, lg2_5=2.022e-09, wp1_1=2.8333e-08, wp1_5=2.4039e-08, wp1_l=2.4001e-08, wp2_1=2.7723e-08, wp2_5=2.7674e-08, wp2_l=2.7606e-08, wg1_1=2.4337e-08, wg1_5=2.0047e-08, wg1_l=2.0004e-08, wg2_1=2.3723e-08, wg2_5=2.3635e-08, wg2_l=2.3615e-08, tfirst=2.368e-07, tlast=1.4058e-06, pk1a=0.027339, pk2a=0.027645 and 35 more
    phase ff_cold: vs=1.1, tstop_run=1.3005e-06, gpp_1=1.3973e-09, gpp_5=1.3881e-09, gqp_1=1.4181e-09, gqp_5=1.4194e-09, ld1_1=1.3346e-09, ld1_5=1.3346e-09, lg1_1=1.4222e-09, lg1_5=1.4147e-09, ld2_1=1.3316e-09, ld2_5=1.3211e-09, lg2_1=1.4006e-09, lg2_5=1.3832e-09, wp1_1=2.8648e-08, wp1_5=2.5756e-08, wp1_l=2.5715e-08, wp2_1=2.7017e-08, wp2_5=2.7012e-08, wp2_l=2.7013e-08, wg1_1=2.5891e-08, wg1_5=2.3007e-08, wg1_l=2.2959e-08, wg2_1=2.4285e-08, wg2_5=2.4307e-08, wg2_l=2.4264e-08, tfirst=2.3078e-07, tlast=1.399e-06, pk1a=0.017696, pk2a=0.017622 and 35 more
    phase ff_cold_swap: vs=1.1, tstop_run=1.3005e-06, gpp_1=1.4312e-09, gpp_5=1.4132e-09, gqp_1=1.4355e-09, gqp_5=1.4355e-09, ld1_1=1.3614e-09, ld1_5=1.3545e-09, lg1_1=1.4385e-09, lg1_5=1.4326e-09, ld2_1=1.3468e-09, ld2_5=1.3462e-09, lg2_1=1.4098e-09, lg2_5=1.41e-09, wp1_1=2.8662e-08, wp1_5=2.5708e-08, wp1_l=2.5692e-08, wp2_1=2.6971e-08, wp2_5=2.7e-08, wp2_l=2.6996e-08, wg1_1=2.5862e-08, wg1_5=2.2921e-08, wg1_l=2.2886e-08, wg2_1=2.4214e-08, wg2_5=2.4244e-08, wg2_l=2.4197e-08, tfirst=2.3078e-07, tlast=1.399e-06, pk1a=0.012241, pk2a=0.01229 and 35 more
+   ctrl ss_hot: vs=0.9, tpd=1.8891e-08, td0=1.3182e-07, td1=3.5407e-07, trun=3.6954e-07, pgmax=1.2241e-05, tpgr=2.8157e-06, tpgf=4.5949e-06, tpdrise=6.4504e-06, tpgoff=6.4675e-06, iavg=-2.1333e-06, iidle=-1.1455e-09, clkd_first_ns=112.93, run_cycles=2, pg_rise_cycles=4, pg_fall_cycles=4, pg_glitch=0, run_delay_ns=15.476, pg_delay_ns=16.914, pg_pd_ns=17.089, iin_ua=2.1333, iidle_na=1.1455
+   ctrl ss_hot_swap: vs=0.9, tpd=1.8891e-08, td0=1.3182e-07, td1=3.5404e-07, trun=3.6949e-07, pgmax=1.2241e-05, tpgr=2.8158e-06, tpgf=4.595e-06, tpdrise=6.4504e-06, tpgoff=6.4675e-06, iavg=-2.131e-06, iidle=-1.1439e-09, clkd_first_ns=112.93, run_cycles=2, pg_rise_cycles=4, pg_fall_cycles=4, pg_glitch=0, run_delay_ns=15.453, pg_delay_ns=17.38, pg_pd_ns=17.089, iin_ua=2.131, iidle_na=1.1439
+   ctrl ff_cold: vs=1.1, tpd=1.8892e-08, td0=1.2165e-07, td1=3.4387e-07, trun=3.4604e-07, pgmax=0.00012502, tpgr=2.7906e-06, tpgf=4.5684e-06, tpdrise=6.4504e-06, tpgoff=6.4531e-06, iavg=-3.0058e-06, iidle=-1.3497e-09, clkd_first_ns=102.76, run_cycles=2, pg_rise_cycles=4, pg_fall_cycles=4, pg_glitch=0, run_delay_ns=2.1704, pg_delay_ns=2.3533, pg_pd_ns=2.666, iin_ua=3.0058, iidle_na=1.3497
+   ctrl ff_cold_swap: vs=1.1, tpd=1.8892e-08, td0=1.2164e-07, td1=3.4387e-07, trun=3.4604e-07, pgmax=0.00013779, tpgr=2.7906e-06, tpgf=4.5684e-06, tpdrise=6.4504e-06, tpgoff=6.4531e-06, iavg=-3.007e-06, iidle=-1.3505e-09, clkd_first_ns=102.75, run_cycles=2, pg_rise_cycles=4, pg_fall_cycles=4, pg_glitch=0, run_delay_ns=2.1737, pg_delay_ns=2.2624, pg_pd_ns=2.681, iin_ua=3.007, iidle_na=1.3505

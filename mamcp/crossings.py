@@ -9,7 +9,7 @@ from pathlib import Path
 
 CONFIG = "crossings/crossings.toml"
 CORNERS = ("ss_hot", "ss_hot_swap", "ff_cold", "ff_cold_swap")
-BENCHES = ("pump", "wake", "powerup", "stress", "rewake", "pgth", "pd", "bias", "phase")
+BENCHES = ("pump", "wake", "powerup", "stress", "rewake", "pgth", "pd", "bias", "phase", "ctrl")
 RECORD = Path("doc/crossings.rst")
 HEADER = """Crossings
 =========
