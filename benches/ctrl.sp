@@ -1,6 +1,6 @@
 mamcp sequencer and its clock divider
 .param vdd=1.0
-.param fclk=36e6
+.param fclk=41e6
 .param tper={1/fclk}
 .param tdiv={8*tper}
 * The divided clock rises on the fourth oscillator edge after the clear ends, then every eighth one.
@@ -20,20 +20,21 @@ Rsup vsrc vsup1 1
 Lsup vsup1 vin 2n
 Vload vload 0 {vdd}
 
-* oscillator stand-in, stopped low once power-down is back
+* oscillator stand-in at its highest frequency (tt, 0.9 V), stopped low once power-down is back
 Vckp ckp 0 PULSE(0 {vdd} 5n 1n 1n {0.5*tper-1n} {tper})
 Vcken cken 0 PWL(0 1 {tclk_off} 1 {tclk_off+1n} 0)
 Bck cks 0 V=v(ckp)*v(cken)
 Rck cks clk 1k
 
-* power-down and bias ready
+* power-down, and bias ready falling after it as the bias stops
 Vpd pds 0 PWL(0 {vdd} {tpd_fall} {vdd} {tpd_fall+2n} 0 {tpd_rise} 0 {tpd_rise+2n} {vdd})
 Rpd pds pd 1k
-Vrdy rdy 0 PWL(0 0 10n 0 12n {vdd})
+Vrdy rdy 0 PWL(0 0 10n 0 12n {vdd} {tpd_rise+200n} {vdd} {tpd_rise+202n} 0)
 
 * comparator: a glitch over one sample, then a rise, a fall and a second rise
 Vcmp cmp 0 PWL(0 0 {tglitch} 0 {tglitch+1n} {vdd} {tglitch+3*tper} {vdd} {tglitch+3*tper+1n} 0
-+ {trise} 0 {trise+1n} {vdd} {tfall} {vdd} {tfall+1n} 0 {trise2} 0 {trise2+1n} {vdd})
++ {trise} 0 {trise+1n} {vdd} {tfall} {vdd} {tfall+1n} 0 {trise2} 0 {trise2+1n} {vdd}
++ {tpd_rise+200n} {vdd} {tpd_rise+201n} 0)
 
 Xdiv vin 0 pd rdy clk clkd mamcp_div
 Xdut vin 0 pd rdy clkd cmp run pg mamcp_ctrl

@@ -158,39 +158,17 @@ Seventeen clocks to RUN at ss_cold
    The sequencer's clear was released through 0.42/1 um drivers, which took longer than half a clock at ss. 1/0.75 um
    drivers on the reset nets restored sixteen (``ctrl``).
 
-Power-good comparator
----------------------
+Synthesised sequencer missing its edge at ss_cold
+   The sequencer is now the kit's hd cells, whose flip-flops need about 40 ns from clock to output at ss, 0 C and
+   0.9 V. Clocked at the oscillator divided by four (111 ns with a 36 MHz clock), RUN never rose at ss_cold
+   (``ctrl``, the measures of RUN and PG found nothing). The divider now takes eight, and the counts were scaled by
+   the same factor. With the cells' junctions and the routed wiring in the netlist and the oscillator at its highest
+   measured 41 MHz, RUN follows its clock edge by 111 ns and PG by 137 ns out of 195 ns at ss_cold, and the counts
+   hold at every corner and crossing (``ctrl``).
 
-Power-down current through the input pair
-   Native devices conduct with 0.6 V on their gates, so holding both first-stage nodes in power-down made a path
-   through the pair (2.3 uA). Only one first-stage output is now held, and nothing else reaches the pair.
-
-lvt PMOS leakage in the second stage
-   At 0.5 um the second stage's lvt PMOS leaked more than its sink current at ff_hot, and CMP went wrong. The lvt
-   devices are at least 1 um long, with a header and a keeper.
-
-Wrong start-up decision
-   While ICMP ramped up, one comparator node fell faster than the load mirror turned on, CMP went high with VOUT
-   between the thresholds, and the hysteresis latched it. The node now carries 0.5 pF, so that it falls slower than
-   the mirror gate, and the first stage is preset in power-down (``pgth``, ``cmp_after_pd``).
-
-Low gain at ss_cold
-   A plain PMOS-diode load left the native pair no drain headroom at 0.9 V and 0 C. The gain was about 1 and the
-   threshold moved to 2.7 V. A native follower now lifts the load mirror.
-
-Model limits
-   nfet_05v0_nvt at 1/25 um and nfet_01v8 at 20 um length have no model at some corners, so the comparator uses native
-   devices of at most 16 um and three stacked 8 um NMOS for its keeper.
-
-Boost capacitor too large after the clock was halved
-   With 0.8 pF boost capacitors the whole circuit drew 236 uA at no load (``pump``, tt), against the 220 uA of row f.
-   A smaller boost capacitor loads VH less and lets the keepers track faster, so ss_cold improved as well. On the
-   ``core`` bench 0.45 pF gave the most VOUT at ss_cold and 0.34 pF gave 23 uA less at no load, for 13 mV less.
-   The core uses 0.34 pF. The whole circuit then gave 221 uA at tt with no load, 2.81 V at ss_cold and 0.9 V, and
-   56.1 % at ff_hot.
-
-Shoot-through in the VH doubler's plate inverters
-   The inverters that drive the doubler's bottom plates take their inputs from the pump plates, whose edges are slow,
-   so most of their current was shoot-through. Halving them saved 17 uA at no load on the ``core`` bench and raised
-   VOUT at ss_cold, while a quarter size let VH fall to 1.45 V at ss_cold and VOUT to 2.77 V. The keepers were also
-   narrowed to 14 um, which the smaller boost capacitor allows.
+Sequencer stopped below about 0.85 V at ss_cold
+   At ss_cold the hd cells slow steeply as the supply falls. RUN and PG follow their edge by 81 and 99 ns at 0.9 V and
+   by 196 ns and more than a divided period at 0.85 V, and at 0.8 V the second release flip-flop is never written, so
+   RUN never rises (``ctrl`` at 0.8 V, kit netlists without junctions). The pump therefore cannot start at ss_cold and
+   0.8 V whatever the core does, which the stretch row for 0.8 V input records. Moving the release synchroniser and
+   counter into lvt cells, or clocking the hd cells slower at low input, would be the fix.

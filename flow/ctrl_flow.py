@@ -195,8 +195,9 @@ def main():
 
         # Write the transistor netlist
         routed = stage_folder(work, "results") / "6_final.v"
+        parasitics = stage_folder(work, "results") / "6_final.spef"
         text, summary = hdspice.convert(routed.read_text(), hdspice.kit_path().read_text(),
-                                        source=f"the routed netlist of {DESIGN}")
+                                        source=f"the routed netlist of {DESIGN}", spef=parasitics.read_text())
         (work / f"{DESIGN}.spice").write_text(text)
         say(f"wrote {work / f'{DESIGN}.spice'}")
         say("cells: " + ", ".join(f"{count} {cell.split('__')[-1]}" for cell, count in summary["cells"].items()))

@@ -1,7 +1,7 @@
 # mamcp_ctrl constraints
 
 # Define the clock
-# 100 ns is half the period of the fastest divided clock (the oscillator stays under 40 MHz), to keep margin.
+# 100 ns is half the period of the fastest divided clock (the oscillator stays under 41 MHz), to keep margin.
 set period 100
 create_clock -name clk -period $period [get_ports clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {

@@ -22,7 +22,6 @@ module mamcp_ctrl #(
 
     logic clear_n;
     logic [1:0] release_sync;
-    logic [DelayWidth-1:0] delay;
     logic [1:0] cmp_sync;
     logic [SampleWidth-1:0] samples;
     logic pg_q;
@@ -36,12 +35,18 @@ module mamcp_ctrl #(
         else release_sync <= {release_sync[0], 1'b1};
 
     // Start the pump RUN_DELAY clocks after the clear ends
-    always_ff @(posedge clk or negedge clear_n)
-        if (!clear_n) delay <= '0;
-        else if (release_sync[1] && !run) delay <= delay + 1'b1;
+    // The release synchroniser alone counts two clocks, so a counter is built only for a longer delay.
+    if (RUN_DELAY > 2) begin : g_delay
+        logic [DelayWidth-1:0] delay;
 
-    // Qualify the count with the release, because with RUN_DELAY = 2 it stands at its target in the clear
-    assign run = release_sync[1] && delay == DelayWidth'(RUN_DELAY - 2);
+        always_ff @(posedge clk or negedge clear_n)
+            if (!clear_n) delay <= '0;
+            else if (release_sync[1] && !run) delay <= delay + 1'b1;
+
+        assign run = release_sync[1] && delay == DelayWidth'(RUN_DELAY - 2);
+    end else begin : g_release
+        assign run = release_sync[1];
+    end
 
     // Synchronise the comparator
     always_ff @(posedge clk or negedge clear_n)

@@ -3,8 +3,8 @@
 
 module mamcp_ctrl_reset_tb;
 
-    // Oscillator at 36 MHz
-    localparam realtime OscPeriod = 1000.0 / 36.0;
+    // Oscillator at 41 MHz
+    localparam realtime OscPeriod = 1000.0 / 41.0;
     localparam realtime Length = 5000.0;
     localparam int MinimumEdges = 12;
 

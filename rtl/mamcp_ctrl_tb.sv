@@ -9,8 +9,8 @@ module mamcp_ctrl_tb;
     localparam int RandomCycles = 100000;
     localparam int ReportedFailures = 20;
 
-    // Clock of 36 MHz divided by eight
-    localparam realtime Period = 8000.0 / 36.0;
+    // Clock of 41 MHz divided by eight
+    localparam realtime Period = 8000.0 / 41.0;
     localparam realtime Settle = 5.0;
     localparam realtime NearEdge = 1.0;
 
