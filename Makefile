@@ -10,7 +10,7 @@ VENV = build/venv
 # Put the project's own Python first, so that every bench's measurement script finds numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock layout ctrl rtl-tb rtl-lint test bench signoff crossings clean
+.PHONY: all venv lock layout ctrl rtl-tb rtl-lint test bench signoff sweeps crossings clean
 
 all: test
 
@@ -62,6 +62,10 @@ signoff: venv layout ctrl
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# the averaged model over load and input at each corner, from the model bench's parameters of the last sign-off
+sweeps: venv
+	python -m mamcp.sweeps
 
 # every built row's bench once at the crossings, recorded in doc/crossings.rst (about an hour on 8 cores)
 crossings: venv layout ctrl

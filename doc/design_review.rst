@@ -165,3 +165,70 @@ and ss_cold. Each finding names the run that now covers it.
      - The Makefile builds ``build/venv`` from requirements.txt and puts it first on the path of every bench, and CI
        uses the same target.
      - ``.ci/run`` on a clean clone.
+
+Review of the sequencer and the model
+-------------------------------------
+
+The synthesised sequencer behind its divider and the averaged model were reviewed from their sources, the ``ctrl``
+bench at ss_cold (also at 0.8 V), the logic benches and the stored model and pump runs. No binding row was shown to
+fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss_cold and 0.8 V the hd cells never write the second release flip-flop, so RUN never rises. Their delays
+       grow from about 100 ns at 0.9 V to more than a divided period at 0.85 V.
+     - medium
+     - Not fixed. 0.8 V lies outside the specified input and only the stretch row for 0.8 V needs it, which the pump
+       misses there anyway. Recorded in doc/failures.rst, and the datasheet states the sequencer's lowest input.
+     - ``ctrl`` at ss_cold and 0.8 V, in doc/failures.rst.
+   * - The kit's cell netlists carry no junction areas, and the routed wiring was left out, so the transistor runs
+       of the sequencer were about 45 % optimistic at ss_cold.
+     - medium
+     - ``mamcp/hdspice.py`` adds 0.29 um of drain and source diffusion to every MOS and each routed net's SPEF
+       capacitance. At ss_cold RUN and PG now follow their edge by 111 and 137 ns of 195 ns.
+     - ``ctrl`` at every corner and crossing, ``tests/test_hdspice.py``.
+   * - The README and datasheet quoted row c and the power-down figures of the hand-drawn sequencer, and its
+       sequence of 16 and 10 oscillator clocks.
+     - low
+     - Every figure is taken again from the sign-off run of the new sequencer, and the datasheet describes its
+       counts (12 oscillator clocks to RUN, 24 to 32 from the comparator to PG).
+     - The sign-off run named in the README.
+   * - The oscillator reaches 40.4 MHz at tt and 0.9 V, above the 36 MHz of the ``ctrl`` bench and the testbenches.
+     - low
+     - The ``ctrl`` bench, the testbench and the reset test clock at 41 MHz, and the constraint's comment says so.
+     - ``ctrl``, ``ctrl_tb``.
+   * - The ``ctrl`` bench read its idle current with RDY and CMP high, which they never are in power-down.
+     - low
+     - RDY and CMP fall after PD, before the idle window.
+     - ``ctrl`` at ff_hot.
+   * - The model held the pump clock at its 1.0 V value across the input sweep, so away from 1.0 V its efficiency
+       was off by up to 4 points and its VOUT by 3 % at tt and 0.9 V.
+     - medium
+     - The model bench measures the clock at 0.8 of the input too, and the model takes it on that line.
+     - ``model``, ``tests/test_model.py``.
+   * - The input sweep gave negative outputs at ss_cold and 0.8 V, and 2.58 V at ss_cold and 0.9 V, where the
+       extracted transistors collapse.
+     - medium
+     - The sweep leaves out every point whose VOUT is not above its input. The collapse at ss_cold and 0.9 V is a
+       start-up failure that an averaged model cannot show, and the datasheet says so beside the curves.
+     - ``make sweeps``, ``tests/test_model.py``.
+   * - The ripple took the mean duty of the four switches rather than S4's own.
+     - low
+     - The model keeps S4's duty apart and uses it for the ripple.
+     - ``model``, ``tests/test_model.py``.
+   * - The agreement at 100 uA hides an output resistance 6 to 9 % high and a no-load VOUT about 1 % high, which
+       cancel.
+     - low
+     - Not fixed. The datasheet gives the two spot checks at other loads and inputs with their differences.
+     - The spot checks in the datasheet.
+   * - The model bench runs the whole circuit at the pump bench's own point again at each corner, adding about ten
+       minutes of one core per corner to CI.
+     - low
+     - Not fixed, because benches share no results. The CI time is stated in the README.
+     - ``.ci/run``.
