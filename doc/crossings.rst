@@ -107,101 +107,125 @@ Rows
      - ff_cold_swap
      - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
    * - ``powerup``
-     - powerup bench
-     -
-     -
-     - ss_hot
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - row c: VOUT when PG first rises after VIN ramps up from 0 with PD low and the logic started with PG set (transistors)
+     - at least 2.4 V
+     - 2.8022 V
+     - ss_hot iload=100u vdd=1.0
+     - met on the schematic
    * - ``powerup``
      - powerup bench
      -
      -
      - ss_hot_swap
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - run failed: Not a sign-off. Schematic of mamcp_bias, mamcp_osc, mamcp_div, mamcp_phase, mamcp_pg; runs in build/crossings/powerup_ss_hot_swap/spec
    * - ``powerup``
      - powerup bench
      -
      -
      - ff_cold
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - run failed: Not a sign-off. Schematic of mamcp_bias, mamcp_osc, mamcp_div, mamcp_phase, mamcp_pg; runs in build/crossings/powerup_ff_cold/spec
    * - ``powerup``
-     - powerup bench
-     -
-     -
-     - ff_cold_swap
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - row c: VOUT when PG first rises after VIN ramps up from 0 with PD low and the logic started with PG set (transistors)
+     - at least 2.4 V
+     - 2.7904 V
+     - ff_cold_swap iload=100u vdd=1.0
+     - met on the schematic
    * - ``stress``
-     - stress bench
-     -
-     -
-     - ss_hot
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - row g: largest voltage across any terminal pair of any 1.8 V device, wake-up and steady state (transistors)
+     - at most 1.95 V
+     - 1.5505 V
+     - ss_hot vdd=1.1
+     - met on the schematic
    * - ``stress``
-     - stress bench
-     -
-     -
-     - ss_hot_swap
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - row g: largest voltage across any terminal pair of any 5 V device, wake-up and steady state (transistors)
+     - at most 5.5 V
+     - 3.4102 V
+     - ss_hot vdd=1.1
+     - met on the schematic
    * - ``stress``
-     - stress bench
-     -
-     -
-     - ff_cold
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - row g: largest voltage across any terminal pair of any 1.8 V device, wake-up and steady state (transistors)
+     - at most 1.95 V
+     - 1.5616 V
+     - ss_hot_swap vdd=1.1
+     - met on the schematic
    * - ``stress``
-     - stress bench
-     -
-     -
-     - ff_cold_swap
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - row g: largest voltage across any terminal pair of any 5 V device, wake-up and steady state (transistors)
+     - at most 5.5 V
+     - 3.5705 V
+     - ss_hot_swap vdd=1.1
+     - met on the schematic
+   * - ``stress``
+     - row g: largest voltage across any terminal pair of any 1.8 V device, wake-up and steady state (transistors)
+     - at most 1.95 V
+     - 1.6093 V
+     - ff_cold vdd=1.1
+     - met on the schematic
+   * - ``stress``
+     - row g: largest voltage across any terminal pair of any 5 V device, wake-up and steady state (transistors)
+     - at most 5.5 V
+     - 3.6913 V
+     - ff_cold vdd=1.1
+     - met on the schematic
+   * - ``stress``
+     - row g: largest voltage across any terminal pair of any 1.8 V device, wake-up and steady state (transistors)
+     - at most 1.95 V
+     - 1.581 V
+     - ff_cold_swap vdd=1.1
+     - met on the schematic
+   * - ``stress``
+     - row g: largest voltage across any terminal pair of any 5 V device, wake-up and steady state (transistors)
+     - at most 5.5 V
+     - 3.5025 V
+     - ff_cold_swap vdd=1.1
+     - met on the schematic
    * - ``rewake``
-     - rewake bench
-     -
-     -
-     - ss_hot
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - VOUT when PG rises after a wake-up with VOUT preset at 2.5 V, between the comparator thresholds (transistors)
+     - at least 2.52 V
+     - 3.8149 V
+     - ss_hot vdd=1.0
+     - met on the schematic
    * - ``rewake``
-     - rewake bench
-     -
-     -
-     - ss_hot_swap
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - VOUT when PG rises after a wake-up with VOUT preset at 2.5 V, between the comparator thresholds (transistors)
+     - at least 2.52 V
+     - 3.7346 V
+     - ss_hot_swap vdd=1.0
+     - met on the schematic
    * - ``rewake``
-     - rewake bench
-     -
-     -
-     - ff_cold
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - VOUT when PG rises after a wake-up with VOUT preset at 2.5 V, between the comparator thresholds (transistors)
+     - at least 2.52 V
+     - 3.9153 V
+     - ff_cold vdd=1.0
+     - met on the schematic
    * - ``rewake``
-     - rewake bench
-     -
-     -
-     - ff_cold_swap
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - VOUT when PG rises after a wake-up with VOUT preset at 2.5 V, between the comparator thresholds (transistors)
+     - at least 2.52 V
+     - 3.9041 V
+     - ff_cold_swap vdd=1.0
+     - met on the schematic
    * - ``pd``
-     - pd bench
-     -
-     -
-     - ss_hot
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - row e: input current in power-down at 1.1 V, output unloaded (transistors, core extracted once drawn)
+     - at most 2 uA
+     - 0.014515 uA
+     - ss_hot vdd=1.1
+     - met on the schematic
    * - ``pd``
-     - pd bench
-     -
-     -
-     - ss_hot_swap
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - row e: input current in power-down at 1.1 V, output unloaded (transistors, core extracted once drawn)
+     - at most 2 uA
+     - 0.014542 uA
+     - ss_hot_swap vdd=1.1
+     - met on the schematic
    * - ``pd``
-     - pd bench
-     -
-     -
-     - ff_cold
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - row e: input current in power-down at 1.1 V, output unloaded (transistors, core extracted once drawn)
+     - at most 2 uA
+     - 0.051776 uA
+     - ff_cold vdd=1.1
+     - met on the schematic
    * - ``pd``
-     - pd bench
-     -
-     -
-     - ff_cold_swap
-     - run failed: SIGNOFF ERROR: schematic of mamcp_ctrl: there is no file build/ctrl/mamcp_ctrl.spice
+     - row e: input current in power-down at 1.1 V, output unloaded (transistors, core extracted once drawn)
+     - at most 2 uA
+     - 0.051776 uA
+     - ff_cold_swap vdd=1.1
+     - met on the schematic
    * - ``bias``
      - beta-multiplier bias reaches 90 % of its current after PD falls (transistors)
      - at most 2 us
@@ -280,10 +304,26 @@ Each line is one run, as ``signoff sim`` printed it.
    wake ss_hot_swap iload=100u vdd=1.0: ngspice: Error: Could not find include file /work/main/build/ctrl/mamcp_ctrl.spice, ERROR: fatal error in ngspice, exit(1); see build/crossings/wake_ss_hot_swap/spec/wake/ss_hot_swap_iload_100u_vdd_1.0/run.log
    wake ss_hot_swap iload=20u vdd=0.9: ngspice: Error: Could not find include file /work/main/build/ctrl/mamcp_ctrl.spice, ERROR: fatal error in ngspice, exit(1); see build/crossings/wake_ss_hot_swap/spec/wake/ss_hot_swap_iload_20u_vdd_0.9/run.log
    wake ss_hot_swap iload=20u vdd=0.8: ngspice: Error: Could not find include file /work/main/build/ctrl/mamcp_ctrl.spice, ERROR: fatal error in ngspice, exit(1); see build/crossings/wake_ss_hot_swap/spec/wake/ss_hot_swap_iload_20u_vdd_0.8/run.log
+   powerup ss_hot iload=100u vdd=1.0: pg_q_start=0.45, pg_q_start_v=0.45, vout_at_pg_v=2.8022
+   powerup ss_hot_swap iload=100u vdd=1.0: vout_at_pg_v=none, pg_q_start=0.45, pg_q_start_v=0.45
+   powerup ff_cold iload=100u vdd=1.0: pg_q_start=0.44963, pg_q_start_v=0.44964, vout_at_pg_v=1.9929e-05
+   powerup ff_cold_swap iload=100u vdd=1.0: pg_q_start=0.45, pg_q_start_v=0.45, vout_at_pg_v=2.7904
+   stress ss_hot vdd=1.1: v18_max_v=1.5505, v5_max_v=3.4102
+   stress ss_hot_swap vdd=1.1: v18_max_v=1.5616, v5_max_v=3.5705
+   stress ff_cold vdd=1.1: v18_max_v=1.6093, v5_max_v=3.6913
+   stress ff_cold_swap vdd=1.1: v18_max_v=1.581, v5_max_v=3.5025
+   rewake ss_hot vdd=1.0: vout_at_pg_v=3.8149
+   rewake ss_hot_swap vdd=1.0: vout_at_pg_v=3.7346
+   rewake ff_cold vdd=1.0: vout_at_pg_v=3.9153
+   rewake ff_cold_swap vdd=1.0: vout_at_pg_v=3.9041
    pgth ss_hot: vin_avg=0.9, iin_pd=-8.9976e-09, iin_low=-6.1819e-06, iin_high=-6.4086e-06, cmp_peak=3.7706e-05, vout_at_rise_v=2.5739, vout_at_fall_v=2.447, iout=-1.3238e-06, t_cross=0.00044001, t_cmp=0.00044238, cmp_after_pd=0, hysteresis_mv=126.91, iin_ua=6.4086, iin_pd_ua=0.0089976, iout_ua=1.3238, cmp_delay_us=2.3687
    pgth ss_hot_swap: vin_avg=0.9, iin_pd=-8.9976e-09, iin_low=-8.2518e-06, iin_high=-8.5533e-06, cmp_peak=3.7704e-05, vout_at_rise_v=2.5752, vout_at_fall_v=2.4471, iout=-1.7675e-06, t_cross=0.00044001, t_cmp=0.00044223, cmp_after_pd=0, hysteresis_mv=128.04, iin_ua=8.5533, iin_pd_ua=0.0089976, iout_ua=1.7675, cmp_delay_us=2.2253
    pgth ff_cold: vin_avg=1.1, iin_pd=-4.8861e-08, iin_low=-8.0797e-06, iin_high=-8.3588e-06, cmp_peak=4.1453e-05, vout_at_rise_v=2.5538, vout_at_fall_v=2.4474, iout=-1.7143e-06, t_cross=0.00044001, t_cmp=0.0004417, cmp_after_pd=0, hysteresis_mv=106.34, iin_ua=8.3588, iin_pd_ua=0.048861, iout_ua=1.7143, cmp_delay_us=1.6943
    pgth ff_cold_swap: vin_avg=1.1, iin_pd=-4.8861e-08, iin_low=-6.0842e-06, iin_high=-6.2934e-06, cmp_peak=4.146e-05, vout_at_rise_v=2.5547, vout_at_fall_v=2.4473, iout=-1.2838e-06, t_cross=0.00044001, t_cmp=0.00044182, cmp_after_pd=0, hysteresis_mv=107.41, iin_ua=6.2934, iin_pd_ua=0.048861, iout_ua=1.2838, cmp_delay_us=1.8115
+   pd ss_hot vdd=1.1: iin=-1.4515e-08, iin_ua=0.014515
+   pd ss_hot_swap vdd=1.1: iin=-1.4542e-08, iin_ua=0.014542
+   pd ff_cold vdd=1.1: iin=-5.1776e-08, iin_ua=0.051776
+   pd ff_cold_swap vdd=1.1: iin=-5.1776e-08, iin_ua=0.051776
    bias ss_hot: vsup=0.9, i_final=9.3235e-07, t_pd=5.01e-07, t_90=1.1441e-06, icmp_ua=0.93235, t_start_us=0.64306, i_peak=1.0084e-06, i_late_max=1.0116e-06, i_late_min=8.1895e-07, overshoot_pct=-0.31692, icmp_ripple_pct=20.663, t_a=2.508e-06, t_b=3.0537e-06, i_avg=-7.1932e-06, iin_ua=7.1932, i_final_ramp=9.3008e-07, t_90_ramp=8.4735e-05, t_start_ramp_us=0
    bias ss_hot_swap: vsup=0.9, i_final=1.2506e-06, t_pd=5.01e-07, t_90=1.1366e-06, icmp_ua=1.2506, t_start_us=0.63563, i_peak=1.3159e-06, i_late_max=1.3239e-06, i_late_min=1.1077e-06, overshoot_pct=-0.60722, icmp_ripple_pct=17.29, t_a=2.5101e-06, t_b=2.9367e-06, i_avg=-9.4032e-06, iin_ua=9.4032, i_final_ramp=1.2442e-06, t_90_ramp=8.5315e-05, t_start_ramp_us=0
    bias ff_cold: vsup=1.1, i_final=1.1905e-06, t_pd=5.0101e-07, t_90=7.4232e-07, icmp_ua=1.1905, t_start_us=0.24132, i_peak=2.2547e-06, i_late_max=1.9671e-06, i_late_min=3.7041e-07, overshoot_pct=14.62, icmp_ripple_pct=134.12, t_a=2.5316e-06, t_b=3.2119e-06, i_avg=-1.0147e-05, iin_ua=10.147, i_final_ramp=1.176e-06, t_90_ramp=8.4033e-05, t_start_ramp_us=0
