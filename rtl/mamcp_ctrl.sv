@@ -54,11 +54,16 @@ module mamcp_ctrl #(
         else cmp_sync <= {cmp_sync[0], cmp};
 
     // Filter power-good: set after SET_SAMPLES high samples, clear after CLEAR_SAMPLES low ones
+    // The filter is also cleared on each clock before RUN, because at ss_cold the cells cannot act on the clear
+    // while VIN ramps up through about 0.7 V, and pg_q may keep a state from power-up.
     always_ff @(posedge clk or negedge clear_n)
         if (!clear_n) begin
             samples <= '0;
             pg_q <= 1'b0;
-        end else if (!run || cmp_sync[1] == pg_q) begin
+        end else if (!run) begin
+            samples <= '0;
+            pg_q <= 1'b0;
+        end else if (cmp_sync[1] == pg_q) begin
             samples <= '0;
         end else if (samples == SampleWidth'((pg_q ? CLEAR_SAMPLES : SET_SAMPLES) - 1)) begin
             samples <= '0;
@@ -67,6 +72,7 @@ module mamcp_ctrl #(
             samples <= samples + 1'b1;
         end
 
-    assign pg = pg_q & rdy;
+    // Gate power-good with RUN as well as RDY, so that no state from power-up reaches PG
+    assign pg = pg_q & rdy & run;
 
 endmodule
