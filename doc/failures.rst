@@ -166,6 +166,12 @@ Synthesised sequencer missing its edge at ss_cold
    measured 41 MHz, RUN follows its clock edge by 111 ns and PG by 137 ns out of 195 ns at ss_cold, and the counts
    hold at every corner and crossing (``ctrl``).
 
+Power-good from a stale flip-flop at power-up
+   With the power-good flip-flop set as VIN ramps up from 0.45 VIN at ss_cold, PG rose with VOUT at 0 V (``powerup``,
+   the sign-off run of commit 6da6c83). The hd cells cannot act on the clear below about 0.7 V there, and the bias
+   raised RDY first, so the clear ended with pg_q still set and PG followed RDY. The filter is now cleared on every
+   divided clock before RUN, and PG is gated with RUN as well as RDY.
+
 Sequencer stopped below about 0.85 V at ss_cold
    At ss_cold the hd cells slow steeply as the supply falls. RUN and PG follow their edge by 81 and 99 ns at 0.9 V and
    by 196 ns and more than a divided period at 0.85 V, and at 0.8 V the second release flip-flop is never written, so
