@@ -168,9 +168,9 @@ Synthesised sequencer missing its edge at ss_cold
 
 Power-good from a stale flip-flop at power-up
    With the power-good flip-flop set as VIN ramps up from 0.45 VIN at ss_cold, PG rose with VOUT at 0 V (``powerup``,
-   the sign-off run of commit 6da6c83). The hd cells cannot act on the clear below about 0.7 V there, and the bias
-   raised RDY first, so the clear ended with pg_q still set and PG followed RDY. The filter is now cleared on every
-   divided clock before RUN, and PG is gated with RUN as well as RDY.
+   the sign-off run of commit 6da6c83), so the clear ended with pg_q still set and PG followed RDY. The likely cause
+   is the hd cells' slow reset at the low supply of the ramp, which was not probed. The filter is now cleared on
+   every divided clock before RUN, and PG is gated with RUN as well as RDY.
 
 Sequencer stopped below about 0.85 V at ss_cold
    At ss_cold the hd cells slow steeply as the supply falls. RUN and PG follow their edge by 81 and 99 ns at 0.9 V and

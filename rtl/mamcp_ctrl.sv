@@ -54,8 +54,8 @@ module mamcp_ctrl #(
         else cmp_sync <= {cmp_sync[0], cmp};
 
     // Filter power-good: set after SET_SAMPLES high samples, clear after CLEAR_SAMPLES low ones
-    // The filter is also cleared on each clock before RUN, because at ss_cold the cells cannot act on the clear
-    // while VIN ramps up through about 0.7 V, and pg_q may keep a state from power-up.
+    // The filter is also cleared on each clock before RUN, because at ss_cold a pg_q set at power-up outlived
+    // the clear while VIN ramped up.
     always_ff @(posedge clk or negedge clear_n)
         if (!clear_n) begin
             samples <= '0;
