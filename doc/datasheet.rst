@@ -4,12 +4,14 @@ mamcp datasheet
 mamcp boosts a thermoelectric generator's 0.9 to 1.1 V into at least 2.7 V at 100 uA, with every capacitor on the
 die. A three-stage Dickson pump on 50 pF MIM flying capacitors does the boosting. Its four charge-transfer switches
 are 5 V PMOS devices, each in an n-well tied to the node that it charges. Each switch gate is kicked down through a
-0.58 pF boost capacitor by a gate line that swings 0 to VH, where VH is about 2 VIN from a cross-coupled doubler. Outside its own window each gate is tied to its well by a keeper, so that every switch is off before either
-of its plates moves.
+0.58 pF boost capacitor by a gate line that swings 0 to VH, where VH is about 2 VIN from a cross-coupled doubler.
+Outside its own window each gate is tied to its well by a keeper, so that every switch is off before either of its
+plates moves.
 
 A beta-multiplier bias starves a five-stage ring oscillator. The phase generator halves its clock and makes the plate
-phases P1 and P2, with the gate phases G1 and G2 nested inside them. A sequencer starts the pump 16 oscillator clocks
-after power-down ends, and a hysteretic comparator on a resistive divider reports power-good.
+phases P1 and P2, with the gate phases G1 and G2 nested inside them. A sequencer of the kit's sky130_fd_sc_hd cells,
+clocked at an eighth of the oscillator, starts the pump and filters the power-good flag of a hysteretic comparator on
+a resistive divider. The input is the only supply.
 
 Pins
 ----
@@ -49,73 +51,309 @@ Pins
 Operation
 ---------
 
-While PD is high every block is off and PG is low. The plate drivers' return is open, so the bottom plates are not
-driven and drift up towards VIN (0.89 V at ss_cold and 0.9 V in the ``pump`` bench before RUN rises). VOUT stays connected to the power-good
-divider, which draws about 1.5 uA from it. When PD falls, the bias starts within about 1 us, the oscillator follows,
-and RUN rises 16 oscillator clocks later. The pump then charges VOUT, and PG rises 10 sampling clocks after the
-comparator trips, at about 2.55 V. PG falls two low samples after VOUT drops below about 2.45 V, and at once when PD
-rises. The comparator is held in its rising-threshold state during power-down, and the sequencer counts power-good
-only once RUN is high, so PG never rises on the falling threshold after a short power-down.
+When PD falls, the bias starts within about 1 us and raises RDY, and the oscillator follows. The sequencer's divider
+and registers leave their clear together, and RUN rises on the second clock of the divided clock, twelve oscillator
+clocks after the clear ends. The pump then charges VOUT. Once VOUT passes the comparator's rising threshold of about
+2.55 V, the comparator trips after 1.6 to 2.5 us, and PG rises on the fourth divided clock after that, 24 to 32
+oscillator clocks later. PG falls on the fourth divided clock after VOUT drops below the falling threshold of about
+2.45 V, and at once when PD rises.
 
-The pump runs at half the oscillator frequency. At 1.0 V that is 18.1 MHz at tt, 16.0 MHz at ss_cold and 14.0 MHz
-at ff_hot, and the clock rises as VIN falls at tt and ff_hot (20.2 and 16.6 MHz at 0.9 V).
+While PD is high the bias, oscillator and comparator carry no current, and the divider and sequencer are held in
+their clear with the clock stopped. The plate drivers' return is open, so the bottom plates are not driven and drift
+up towards VIN. VOUT stays connected to the power-good divider, which draws about 1.5 uA from it. The comparator is
+held in its rising-threshold state during power-down, and the sequencer counts power-good samples only once RUN is
+high, so PG never rises on the falling threshold after a short power-down.
+
+The pump runs at half the oscillator frequency, 18.2 MHz at tt, 16.0 MHz at ss_cold and 14.1 MHz at ff_hot, all at
+1.0 V (``model``, the parameter runs). At tt and ff_hot the clock rises as VIN falls.
+
+Sequencer
+~~~~~~~~~
+
+The sequencer is written in SystemVerilog (``rtl/mamcp_ctrl.sv``), synthesised and routed by the kit's OpenROAD flow
+(``make ctrl``), and simulated as the kit's transistor netlists of its routed cells in every whole-circuit bench. Its
+cells are powered from VIN in power-down too. Because a sky130_fd_sc_hd flip-flop needs about 40 ns from clock to
+output at ss, 0 C and 0.9 V, it runs from the oscillator divided by eight in a hand-drawn lvt divider, and its counts
+are the ones that the plan gave at the full rate, divided by eight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - RUN_DELAY
+     - 2
+     - RUN rises on this divided clock after the clear ends, the first being the release synchroniser's
+   * - SET_SAMPLES
+     - 2
+     - consecutive high samples of the synchronised comparator that set power-good while RUN is high
+   * - CLEAR_SAMPLES
+     - 2
+     - consecutive low samples that clear it
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Function
+   * - release_sync
+     - 2
+     - releases the clear on the divided clock
+   * - delay
+     - 2
+     - counts the divided clocks to RUN
+   * - cmp_sync
+     - 2
+     - synchronises the comparator output
+   * - samples
+     - 2
+     - counts equal samples against power-good's state
+   * - pg_q
+     - 1
+     - power-good before its gating by RDY
+
+Every register is cleared while PD is high or RDY is low. The filter is also cleared on every clock before RUN, and PG is the AND of pg_q, RDY and RUN,
+because at ss_cold a pg_q set at power-up outlived the clear while VIN ramped up.
 
 Performance
 -----------
 
-Every figure in this section comes from one ``signoff run signoff/mamcp.toml``, in which the pump core is the netlist
-extracted from its layout and the other blocks are schematics with the top level's estimated wire loads and the
-substrate PNPs of ``benches/substrate.inc``. The pump figures are the ``pump`` bench's, averaged over whole clock
-periods by ``mamcp/pump_post.py`` once the output has settled.
+Every transistor figure in this section comes from one ``signoff run signoff/mamcp.toml`` (the sign-off run of commit 6da6c83 in a clean clone), in which the
+pump core is the netlist extracted from its layout, the sequencer is the kit's transistor netlists of its routed
+cells with estimated junctions and the routed wiring, and the other blocks are schematics with the top level's
+estimated wire loads and the substrate PNPs of ``benches/substrate.inc``. The pump figures are the ``pump`` bench's,
+averaged over whole clock periods by ``mamcp/pump_post.py`` once the output has settled. Model figures come from the
+``model`` bench of the same run. Each row is marked with its source: extracted (the extracted core in the whole
+circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD) or model.
 
-.. list-table:: Steady state at 1.0 V input and 100 uA (``pump``, extracted core)
+.. list-table:: Results over the corners tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C) and ff_hot (1.1 V, 70 C)
    :header-rows: 1
 
-   * - Corner
-     - VOUT
-     - Input current
-     - Efficiency
-     - Ripple
-     - Pump clock
-   * - tt
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Function at typical, VOUT at 1.0 V and 100 uA
+     - at least 2.7 V
      - 3.44 V
-     - 672 uA
-     - 51.3 %
-     - 38 mV
-     - 18.1 MHz
-   * - ss_cold
+     -
+     -
+     - extracted
+   * - Function over 0.9 to 1.1 V, VOUT at 100 uA (worst input)
+     - at least 2.7 V
+     - 2.83 V
+     - **collapses, unmet**
+     - 3.03 V
+     - extracted
+   * - a, VOUT at 1.0 V and 100 uA
+     - at least 2.7 V
+     - 3.44 V
      - 3.30 V
-     - 634 uA
-     - 52.1 %
-     - 45 mV
-     - 16.0 MHz
-   * - ff_hot
      - 3.50 V
-     - 655 uA
-     - 53.4 %
-     - 44 mV
-     - 14.0 MHz
+     - extracted
+   * - b, efficiency at 1.0 V and 100 uA
+     - at least 45 %
+     - 51.4 %
+     - 52.2 %
+     - 53.5 %
+     - extracted
+   * - c, PD falling to PG rising, 1.0 V and 100 uA
+     - at most 10 us
+     - 5.40 us
+     - 9.44 us
+     - 4.41 us
+     - extracted
+   * - c, VOUT when PG first rises
+     - at least 2.4 V
+     - 2.85 V
+     - 2.77 V
+     - 3.46 V
+     - extracted
+   * - c, PG rising threshold, 30 mismatch samples
+     - at least 2.4 V
+     - 2.518 V
+     -
+     -
+     - schematic
+   * - c, VOUT when PG first rises after power-up with PG set (tt and ss_cold after PG was gated with RUN)
+     - at least 2.4 V
+     - 2.80 V
+     - 2.77 V
+     - 3.44 V
+     - extracted
+   * - d, PD falling to VOUT at 2.0 V, 0.9 V and 20 uA
+     - at most 20 us
+     - 5.41 us
+     - **never, unmet**
+     - 2.01 us
+     - extracted
+   * - e, power-down input current, 1.1 V, unloaded
+     - at most 2 uA
+     -
+     -
+     - 1.17 uA
+     - extracted
+   * - f, no-load input current at 1.0 V
+     - at most 220 uA
+     - **265 uA, unmet**
+     -
+     -
+     - extracted
+   * - g, largest voltage across a 1.8 V device, 1.1 V
+     - at most 1.95 V
+     -
+     -
+     - 1.63 V
+     - extracted
+   * - g, largest voltage across a 5 V device, 1.1 V
+     - at most 5.5 V
+     -
+     -
+     - 3.43 V
+     - extracted
+   * - Bias start-up after PD falls
+     - at most 2 us
+     - 0.38 us
+     - 1.08 us
+     - 0.19 us
+     - schematic
+   * - Model against transistors, VOUT at 1.0 V and 100 uA
+     - at most 3 %
+     - 0.30 %
+     - 0.30 %
+     - 0.45 %
+     - model
+   * - Ripple at 1.0 V and 100 uA (stretch)
+     - at most 80 mV
+     - 33.2 mV
+     - 38.0 mV
+     - 41.2 mV
+     - model
+   * - PD falling to VOUT at 2.0 V, 0.8 V and 20 uA (stretch)
+     - at most 20 us
+     - never
+     - never
+     - 9.73 us
+     - extracted
+   * - Sequencer testbench failures and unknown outputs
+     - 0
+     - 0 and 0
+     -
+     -
+     - logic
+   * - Sequencer setup and hold slack, 5 % derate
+     - at least 0 ns
+     - 91.5 ns and 0.20 ns
+     -
+     -
+     - logic
+   * - Sequencer route violations
+     - 0
+     - 0
+     -
+     -
+     - logic
 
-At 0.9 V input and 100 uA VOUT is 2.80 V at tt and 3.03 V at ff_hot. At ss_cold and 0.9 V the extracted core does
-not hold its output: VOUT collapses to 0.02 V, against the 2.7 V of the specification. At 1.1 V VOUT is 3.89 V at
-tt, 3.81 V at ss_cold and 3.88 V at ff_hot. With no load at tt the macro draws 266 uA, against the 220 uA of the
-specification, and VOUT sits at 3.91 V. In power-down at ff_hot and 1.1 V it draws 1.21 uA. The backward charge of
-each switch is printed only on schematic runs, where the switches exist as devices. On the last schematic run with
-the estimated strays no switch returned more than 0.4 % of the load charge per period.
+In that run the power-up row read 0 V at ss_cold, because a power-good flip-flop set at power-up outlived the clear.
+PG is now gated with RUN, and ``signoff sim signoff/mamcp.toml powerup`` at that design gave 2.80 V at tt and
+2.77 V at ss_cold. The other rows were not run again after that change, which leaves the sequencer's timing in
+normal operation as it was.
 
-.. figure:: wake_tt.png
+The corners are those of the rows. Where a row names its own input (1.0 V for rows a to c), it is run at that input
+with each corner's process, temperature and passives.
 
-   Wake-up at tt with 100 uA (``wake``, extracted core, drawn by ``python3 -m mamcp.plots wake`` from its run
-   folder). PD falls at 0.1 us, the pump starts near 1.2 us, and PG rises at 5.2 us. The comparator's delay of 1.6 to
-   2.5 us after VOUT crosses its threshold (``pgth``, tt, 30 mismatch samples) takes most of the time between the
-   crossing and PG.
+At 0.9 V input and 100 uA VOUT is 2.83 V at tt and 3.03 V at ff_hot. At ss_cold and 0.9 V the extracted core does
+not hold its output: VOUT collapses to a few mV, against the 2.7 V of the specification, and with 20 uA it never
+reaches 2 V. At 1.1 V VOUT is 3.89 V at tt, 3.81 V at ss_cold and 3.88 V at ff_hot. With no load at tt the
+macro draws 265 uA, with VOUT at 3.91 V, against the 220 uA of the specification.
 
 .. figure:: ripple_tt.png
 
-   VOUT over three pump periods at tt with 100 uA (``pump``, extracted core, drawn by ``python3 -m mamcp.plots
-   ripple``). S4 feeds the output during P1 only.
+   VOUT over three pump periods at tt with 100 uA (``pump``, extracted core, the sign-off run of commit 6da6c83,
+   drawn by ``python3 -m mamcp.plots ripple`` from its run folder). S4 feeds the output during P1 only.
 
-.. list-table:: Wake-up and power-good (``wake``, ``pgth``, ``powerup``, extracted core except ``pgth``)
+Averaged model
+--------------
+
+``mamcp/model.py`` computes the mean output of the three-stage pump as
+
+    VOUT = alpha (N+1) VIN - IL sqrt(R_SSL^2 + R_FSL^2),   R_SSL = N / (f C)
+
+with alpha from each top plate's stray, R_FSL from the switches' and plate drivers' on-resistance over the switch
+duty, scaled with the drive above their threshold, and the input current as (N+1) times the pumped current plus the
+clock-proportional overhead and the static current. The ripple is the load carried by the output capacitor while
+S4 is off. The ``model`` bench takes every parameter at the corner from block runs: the pump clock from the bias,
+oscillator and phase generator at the input and at 0.8 of it, the flying and stray capacitances from the extracted
+core's netlist, each switch's on-resistance at its kicked gate level, and the overhead and switch windows from a
+no-load run of the core on the phase generator. It then runs the whole circuit at 1.0 V and 100 uA for comparison.
+
+.. list-table:: Model against the extracted transistors at 1.0 V and 100 uA (``model``, the sign-off run of commit 6da6c83 in a clean clone)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VOUT, model
+     - 3.453 V
+     - 3.313 V
+     - 3.481 V
+   * - VOUT, transistors
+     - 3.443 V
+     - 3.303 V
+     - 3.497 V
+   * - Efficiency, model and transistors
+     - 51.9 and 51.4 %
+     - 53.3 and 52.2 %
+     - 53.2 and 53.5 %
+   * - Ripple, model and transistors
+     - 33.2 and 37.7 mV
+     - 38.0 and 45.1 mV
+     - 41.2 and 43.4 mV
+   * - Pump clock at 1.0 V
+     - 18.2 MHz
+     - 16.0 MHz
+     - 14.1 MHz
+   * - Slow and fast switching resistance
+     - 3.09 and 3.87 kohm
+     - 3.96 and 4.94 kohm
+     - 3.57 and 3.01 kohm
+
+.. figure:: model_vout.png
+
+   VOUT of the averaged model against load at 1.0 V and against input at 100 uA, one line a corner (``make
+   sweeps``, which runs ``python3 -m mamcp.sweeps`` on the ``model`` bench's parameters of the last sign-off run).
+   Points where the model's VOUT is not above the input are left out.
+
+.. figure:: model_efficiency.png
+
+   Efficiency of the averaged model, counting every input current (``make sweeps``).
+
+.. figure:: model_ripple.png
+
+   Peak-to-peak ripple of the averaged model on 100 pF (``make sweeps``).
+
+The model is an average and cannot show a pump that fails to start or collapses. At ss_cold and 0.9 V it gives
+about 2.6 V at 100 uA, where the extracted transistors collapse, and the curves there stand for a pump that is
+running. Two sweep points were checked against the whole circuit at tt (``pump`` with ``--at``). At 1.0 V and 200 uA the
+model gives 2.960 V against 3.015 V on the transistors (1.9 % low), and at 0.9 V and 50 uA 3.218 V against 3.121 V
+(3.1 % high), because the pump clock peaks near 0.9 V above the line through the two clock runs. At 0.8 V and 50 uA
+the transistors collapse after the load arrives, while the model gives 2.49 V, so the model does not hold at 0.8 V.
+The model's ripple leaves out S4's current pulse and reads 10 to 20 % under the transistors.
+
+Wake-up and power-good
+----------------------
+
+.. figure:: wake_tt.png
+
+   Wake-up at tt with 100 uA (``wake``, extracted core, the sign-off run of commit 6da6c83, drawn by ``python3 -m
+   mamcp.plots wake`` from its run folder). PD falls at 0.1 us, the pump starts near 1.2 us, and PG rises at 5.4 us.
+
+.. list-table:: Wake-up and power-good (``wake``, ``pgth``, ``powerup``, ``rewake``, the sign-off run of commit 6da6c83 in a clean clone)
    :header-rows: 1
 
    * - Figure
@@ -123,40 +361,123 @@ the estimated strays no switch returned more than 0.4 % of the load charge per p
      - ss_cold
      - ff_hot
    * - PD falling to PG rising, 1.0 V, 100 uA
-     - 5.07 us
-     - 8.84 us
-     - 4.02 us
+     - 5.40 us
+     - 9.44 us
+     - 4.41 us
+   * - PD falling to VOUT at 2.0 V, 1.0 V, 100 uA
+     - 2.09 us
+     - 4.66 us
+     - 1.81 us
    * - PD falling to VOUT at 2.0 V, 0.9 V, 20 uA
-     - 5.51 us
+     - 5.41 us
      - never (unmet)
-     - 2.13 us
+     - 2.01 us
    * - Charge lost to the substrate during that wake-up
      - 2.5 nC
-     - 7.8 nC
+     - 7.7 nC
      - 0.8 nC
+   * - VOUT when PG rises after a wake-up with VOUT at 2.5 V
+     - 3.88 V
+     - 3.80 V
+     - 3.87 V
    * - PG rising threshold, 30 mismatch samples
      - 2.518 to 2.575 V
      -
      -
-   * - Comparator delay after a 10 ns VOUT step through the rising threshold, 30 mismatch samples
+   * - Comparator delay after a 10 ns VOUT step, 30 mismatch samples
      - 1.62 to 2.48 us
      -
      -
 
-Simulation time
----------------
+The comparator's delay after a 10 ns VOUT step through the rising threshold is 1.6 to 2.5 us at tt over 30 mismatch
+samples (``pgth``, schematic), and takes most of the time between the threshold crossing and PG. The sequencer adds
+three to four divided clocks, about 0.6 to 0.9 us at tt.
 
-Each whole-circuit bench runs one ngspice thread. With the extracted core and eight runs sharing the machine, the
-analysis times at tt were 669 to 956 s for ``pump`` (10 us), 330 s for ``wake`` at 1.0 V and 100 uA, 634 s for
-``powerup``, 379 s for ``rewake`` and 495 s for ``stress`` at ff_hot. The spec check of that run took 35 minutes on
-8 cores, and 26 minutes in ``.ci/run`` on a clean clone of an otherwise idle machine, where the whole of CI took
-33 minutes, more than the 30 minutes that CI aims at, mostly because
-the ``pump`` bench now runs 10 us to settle.
+.. list-table:: Sequencer on transistors, clock at 41 MHz divided by eight (``ctrl``, kit cell netlists with
+   junctions and routed wiring; tt and ff_hot from the sign-off run of commit 6da6c83 in a clean clone, ss_cold from
+   ``signoff sim`` once PG was gated with RUN)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Divided clocks from the clear to RUN
+     - 2
+     - 2
+     - 2
+   * - Divided clocks from the comparator to PG, rising and falling
+     - 4 and 4
+     - 4 and 4
+     - 4 and 4
+   * - RUN and PG after their clock edge
+     - 6 and 7 ns
+     - 127 and 143 ns
+     - 2 and 2 ns
+   * - PD rising to PG falling
+     - 7 ns
+     - 115 ns
+     - 3 ns
+   * - Supply current running, and in power-down
+     - 3.0 uA and 1.1 nA
+     - 2.3 uA and 0.7 nA
+     - 4.0 uA and 39 nA
+
+Below about 0.85 V at ss_cold the hd cells no longer follow the divided clock, and at 0.8 V RUN never rises. The
+kit's Liberty stops at 1.28 V, so these transistor runs are the timing evidence at the macro's own supply. The flow
+(``ctrl_flow``) meets setup with 91.5 ns and hold with 0.20 ns of slack over the ss_n40C_1v28 and ff_n40C_1v95
+Liberty with a 5 % derate and a 100 ns clock, and routes with no violation.
+
+Power-down
+----------
+
+In power-down at ff_hot and 1.1 V with the output unloaded the macro draws 1.17 uA from VIN (``pd``, the sign-off run of commit 6da6c83 in a clean clone). The hd cells
+stay powered and draw 39 nA of it at ff_hot (``ctrl``). VOUT keeps the power-good divider, which discharges the
+output capacitor at about 1.5 uA.
 
 Area
 ----
 
 The drawn core measures 704 by 339 um, 0.239 mm2 as signoff gives it (``mamcp_core.area_um2``), of which the three
-flying capacitors take 84 units of 30 by 30 um. doc/layout.rst shows it. The bias, oscillator, sequencer, phase
-generator and comparator are not drawn yet, and their devices and the comparator's divider are expected to add
-under 0.02 mm2.
+flying capacitors take 84 units of 30 by 30 um (doc/layout.rst). The routed sequencer's core is 881 um2 on a 40 by
+40 um die (``ctrl_flow``). The bias, oscillator, divider, phase generator and comparator are not drawn. Their MIM
+capacitors (the phase generator's 4 pF decoupling and delay capacitors, the comparator's) take about 2,600 um2, the
+comparator's res_high_po divider about 1,800 um2 and their transistors about 1,000 um2, which with wiring and guard
+rings is estimated at 0.015 mm2. The whole macro is therefore estimated at about 0.26 mm2.
+
+Crossings
+---------
+
+``make crossings`` ran every built row's bench once at ss with 0.9 V and 70 C and at ff with 1.1 V and 0 C, each with
+both pairings of resistors and MIM density (doc/crossings.rst). The sequencer keeps its counts at all four
+crossings. At both ss crossings the pump does not start at 0.9 V with 20 uA, and at ss with 70 C the function row
+reads 2.48 V at 0.9 V and 100 uA. At ff with 1.1 V and 0 C with high resistors and low MIM density VOUT is 3.38 V at
+1.0 V and 3.72 V at 1.1 V. Of the 16 pump runs there, 13 ran out of signoff's 60-minute time-out on a loaded machine and are not recorded, and three wake runs failed on a sequencer netlist that was rebuilt while they started. Both stand in ``signoff/pending``.
+
+Integration
+-----------
+
+Output capacitor
+   Place at least 100 pF from VOUT to VSS. Every binding figure assumes 100 pF. A larger capacitor lowers the
+   ripple in proportion and lengthens the wake-up time, which at 100 pF is mostly the charging of the capacitor.
+
+VREF
+   Feed 0.6 V from the node through at most 10 kohm (the benches' source impedance). The comparator's thresholds
+   scale with VREF and are untrimmed.
+
+PD timing
+   After PD falls, RUN rises after the bias start-up (at most 1.1 us) and twelve oscillator clocks. PG falls within
+   about 120 ns of PD rising at ss_cold (``ctrl``). A wake-up after a power-down that left VOUT between the
+   comparator's thresholds raises PG only once VOUT passes the rising threshold (``rewake``). In power-down the
+   bottom plates float up towards VIN, and VOUT discharges through the comparator's divider.
+
+Input
+   VIN is the only supply and must stay within 0.9 to 1.1 V. Decouple it at the generator. The benches use 1 ohm and
+   2 nH of bond wire.
+
+Open items
+----------
+
+The rows that the extracted core misses (the function row at ss_cold and 0.9 V, row d at ss_cold, row f at tt)
+stand in ``signoff/pending`` with their three attempts, as do the pump runs at the crossings that ran out of time.
+The stretch row for 0.8 V input is unmet.

@@ -11,79 +11,102 @@ before either of its plates moves. The input is the only supply. The pump core i
 simulates its extracted netlist.
 
 ```
-        PD (to every block)
-VIN --> bias --NBIAS,PBIAS--> osc --CLK--> ctrl --RUN--> phase --P1,P2,G1,G2--> core --+--> VOUT
-         |                                  ^  |                                  |
-         +--ICMP,RDY--> pg, ctrl <-- VREF   |  +--> PG                            |
-                    ^  +-------CMP----------+                                     |
-                    +-------------------------------------------------------------+
+         PD (to every block)
+VIN --> bias --NBIAS,PBIAS--> osc --CLK--+--------------------> phase --P1,P2,G1,G2--> core --+--> VOUT
+         |                               |                        ^                          |
+         |                               +--> div --CLKD--> ctrl -+ RUN                      |
+         |                                                   ^  |                            |
+         +--RDY--> div, ctrl, PG gate                        |  +--> PG                      |
+         +--ICMP--> pg --CMP---------------------------------+                               |
+                    ^  ^-- VREF                                                              |
+                    +----------------------------------------------------------- VOUT -------+
 ```
+
+The sequencer (ctrl) is synthesisable SystemVerilog in `rtl/`, placed and routed with the kit's OpenROAD flow by
+`flow/ctrl_flow.py`, and simulated in every whole-circuit bench as the kit's transistor netlists of its routed
+sky130_fd_sc_hd cells. It runs from the oscillator divided by eight in a hand-drawn lvt divider (div), because the
+hd cells are too slow at 0.9 V for the full rate. An averaged model in `mamcp/model.py` takes its parameters from
+block runs at each corner and carries the load and input sweeps.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mamcp.toml` (spec check 35 minutes on 8 cores) and one
-`signoff run signoff/mamcp_core.toml`. The pump core in both is the netlist extracted from its layout, and the other
-blocks are schematics with the top level's estimated wire loads. signoff's own table calls every row of the first
-configuration "on the schematic", because its other blocks are not drawn. Each row is the worst over the corners tt
-(1.0 V, 27 C), ss_cold (0.9 V, 0 C, high R, low MIM) and ff_hot (1.1 V, 70 C, low R, high MIM), except where the
-specification names one corner.
+Every figure below comes from one `signoff run signoff/mamcp.toml` in `.ci/run` on a clean clone of commit 6da6c83,
+and one `signoff run signoff/mamcp_core.toml` on another clean clone of the same commit, which ended in SIGNOFF PASS.
+The pump core is the netlist extracted from its layout, the sequencer is the kit's transistor netlists of its routed
+cells, and the other blocks are schematics with the top level's estimated wire loads. signoff's own table calls every
+row of the first configuration "on the schematic", because its other blocks are not drawn. Each row is the worst over
+the corners tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C, high R, low MIM) and ff_hot (1.1 V, 70 C, low R, high MIM), except
+where the specification names one corner. doc/datasheet.rst gives every corner.
 
-| Row | Limit | Worst (extracted core) | Where |
-|---|---|---|---|
-| Whole circuit at typical, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.44 V | tt |
-| Mean VOUT at 100 uA over 0.9 to 1.1 V input | at least 2.7 V | **0.02 V, unmet** | ss_cold, 0.9 V |
-| a, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.30 V | ss_cold |
-| a, the core alone on the phase generator at the slowest pump clock (core configuration) | at least 2.7 V | 3.30 V | ss_cold |
-| b, efficiency at 1.0 V and 100 uA | at least 45 % | 51.3 % | tt |
-| c, PD falling to PG rising | at most 10 us | 8.84 us | ss_cold |
-| c, VOUT when PG first rises | at least 2.4 V | 2.56 V | ss_cold |
-| c, PG threshold over 30 mismatch samples | at least 2.4 V | 2.518 V | tt, sample 23 |
-| c, VOUT when PG first rises after power-up with PG set | at least 2.4 V | 2.59 V | ss_cold |
-| d, PD falling to VOUT at 2.0 V, 0.9 V and 20 uA | at most 20 us | **never, unmet** | ss_cold |
-| e, power-down input current at 1.1 V | at most 2 uA | 1.21 uA | ff_hot |
-| f, no-load input current at 1.0 V | at most 220 uA | **266 uA, unmet** | tt |
-| g, largest terminal-pair voltage of a 1.8 V device | at most 1.95 V | 1.64 V | ff_hot |
-| g, largest terminal-pair voltage of a 5 V device | at most 5.5 V | 3.43 V | ff_hot |
-| Bias start-up after PD falls | at most 2 us | 1.08 us | ss_cold |
-| Bias start-up after a 100 us VIN ramp | at most 2 us | 0 us | every corner |
-| PG after a wake-up with VOUT between the thresholds (own row) | at least 2.52 V | 3.77 V | ff_hot |
-| Smallest phase-generator gap over 20 mismatch samples (own row, schematic) | at least 1 ns | 1.49 ns | tt, sample 19 |
+That `.ci/run` ended in SIGNOFF FAIL: the power-up row read 0 V at ss_cold, because a power-good flip-flop set at
+power-up outlived the clear of the synthesised sequencer. The filter is now cleared on every clock before RUN and PG
+is gated with RUN, and `signoff sim signoff/mamcp.toml powerup` then gave 2.80 V at tt and 2.77 V at ss_cold. The
+whole sign-off has not been run again on that change.
 
-The drawn core cannot hold its output at ss_cold and 0.9 V. With 100 uA it collapses to a few tens of mV, and with
-20 uA it never starts, while the same input at tt and ff_hot gives 2.80 V and 3.03 V at 100 uA. On the schematic with
-the estimated strays it held about 2.69 V. The extracted core also draws 266 uA at no load against 220 uA. These three
-rows stand in `signoff/pending` with their attempts, and doc/failures.rst and doc/layout.rst give the causes found so
-far. The model row, the logic rows and the model-moving and logic faults are not built yet and stand there too. The
-stretch row for 0.8 V input is unmet at tt and ss_cold, where VOUT never reaches 2 V.
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Whole circuit at typical, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.44 V | tt | extracted |
+| Mean VOUT at 100 uA over 0.9 to 1.1 V input | at least 2.7 V | **collapses, unmet** | ss_cold, 0.9 V | extracted |
+| a, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.30 V | ss_cold | extracted |
+| a, the core alone on the phase generator (core configuration) | at least 2.7 V | met | every corner | extracted |
+| b, efficiency at 1.0 V and 100 uA | at least 45 % | 51.4 % | tt | extracted |
+| c, PD falling to PG rising | at most 10 us | 9.44 us | ss_cold | extracted |
+| c, VOUT when PG first rises | at least 2.4 V | 2.77 V | ss_cold | extracted |
+| c, PG threshold over 30 mismatch samples | at least 2.4 V | 2.518 V | tt, sample 23 | schematic |
+| c, VOUT when PG first rises after power-up with PG set | at least 2.4 V | 2.77 V (after the fix below) | ss_cold | extracted |
+| d, PD falling to VOUT at 2.0 V, 0.9 V and 20 uA | at most 20 us | **never, unmet** | ss_cold | extracted |
+| e, power-down input current at 1.1 V | at most 2 uA | 1.17 uA | ff_hot | extracted |
+| f, no-load input current at 1.0 V | at most 220 uA | **265 uA, unmet** | tt | extracted |
+| g, largest terminal-pair voltage of a 1.8 V device | at most 1.95 V | 1.63 V | ff_hot | extracted |
+| g, largest terminal-pair voltage of a 5 V device | at most 5.5 V | 3.43 V | ff_hot | extracted |
+| Bias start-up after PD falls | at most 2 us | 1.08 us | ss_cold | schematic |
+| Bias start-up after a 100 us VIN ramp | at most 2 us | 0 us | every corner | schematic |
+| Model against the transistors, VOUT at 1.0 V and 100 uA | at most 3 % | 0.45 % | ff_hot | model |
+| Ripple at 1.0 V and 100 uA (stretch) | at most 80 mV | 41.2 mV | ff_hot | model |
+| PD falling to VOUT at 2.0 V, 0.8 V and 20 uA (stretch) | at most 20 us | **never, unmet** | tt, ss_cold | extracted |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0 and 0 | | logic |
+| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 91.5 and 0.20 ns | | logic |
+| Sequencer route violations | 0 | 0 | | logic |
+| PG after a wake-up with VOUT between the thresholds (own row) | at least 2.52 V | 3.80 V | ss_cold | extracted |
+| Smallest phase-generator gap over 20 mismatch samples (own row) | at least 1 ns | 1.49 ns | tt, sample 19 | schematic |
+
+The drawn core cannot hold its output at ss_cold and 0.9 V. With 100 uA it collapses, and with 20 uA it never starts,
+while the same input at tt and ff_hot gives 2.83 V and 3.03 V at 100 uA. The extracted core also draws 265 uA at no
+load against 220 uA. These rows stand in `signoff/pending` with their three attempts, and doc/failures.rst and
+doc/layout.rst give the causes found so far. The four planted faults (a layout wiring slip, a short flying capacitor,
+a shortened phase-gap delay that moves the model's switch duty, and an early power-good count in the RTL) are
+`[[fault]]` entries. The core configuration's run caught its two. The other two were caught in runs of a patched
+copy, the RTL slip by the testbench (74,052 failures) and the delay slip by the phase-gap row (0.77 ns at tt),
+and signoff's own check of them runs in `.ci/run`.
 
 `make crossings` ran every built row's bench once at ss with 0.9 V and 70 C and at ff with 1.1 V and 0 C, each with
-both resistor and capacitor pairings, on the extracted core (doc/crossings.rst). At both ss crossings the pump does
-not start at 0.9 V with 20 uA, and with low resistors and high MIM density it does not start at 1.0 V and 100 uA
-either. At ss with 70 C the function row reads 2.48 V at 0.9 V. Most pump runs there ran out of signoff's 30-minute
-time-out on a loaded machine and are not recorded. These items stand in `signoff/pending` too. The record was written by a
-rerun of the `phase` bench alone over the stored outcomes of the whole run before it, which ran an earlier version
-of the script that kept no outcomes, so they were taken over once from the record that it wrote.
-
-The core's DRC, LVS and extraction are clean in `signoff/mamcp_core.toml`. Its area is about 0.24 mm2 (704 by 339 um,
-from signoff), and doc/layout.rst compares its extracted capacitances with the estimates that stood in for them.
+both resistor and capacitor pairings (doc/crossings.rst). At both ss crossings the pump does not start at 0.9 V with
+20 uA. Most pump runs there ran out of signoff's time-out on a loaded machine and are not recorded. These items stand
+in `signoff/pending` too.
 
 ## Running it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Magic and netgen, Python 3, and `signoff`, the sign-off tool
-that this project is judged by. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
-`SIGNOFF OPEN` has met everything except the items listed in `signoff/pending`. The Makefile builds its own Python
-environment in `build/venv` from `requirements.txt` the first time it needs one.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45, Magic and netgen, Icarus Verilog, Yosys, Verilator, OpenROAD
+with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3, and `signoff`, the sign-off tool that this
+project is judged by. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN`
+has met everything except the items listed in `signoff/pending`. The Makefile builds its own Python environment in
+`build/venv` from `requirements.txt` the first time it needs one.
 
 To run the whole circuit pumping at typical:
 
     make bench BENCH=pump CORNER=tt
 
-To run the tests:
+To run the tests (the Python tests and the lint of the sequencer):
 
     make test
 
-`make layout` draws the pump core into `build/layout`, and the whole-circuit benches need it. `make signoff` draws
-it and runs the whole sign-off, which took 33 minutes on 8 cores in `.ci/run`, over the 30 minutes that CI aims at,
-because each `pump` run on the extracted core takes up to 16 CPU minutes. `make crossings` runs every built row's
-bench at the crossings of process, supply and temperature and writes doc/crossings.rst, in well over an hour. `.ci/run` installs
-what it needs, runs the tests and the sign-off, and prints the open items.
+| Target | What it does |
+|---|---|
+| `make layout` | draws the pump core into `build/layout`, which the whole-circuit benches need |
+| `make ctrl` | places and routes the sequencer (about 80 s) and writes `build/ctrl/mamcp_ctrl.spice`, the transistor netlist that the whole-circuit benches simulate |
+| `make rtl-tb` | runs the sequencer's testbench and reset test on the RTL and on a Yosys netlist |
+| `make signoff` | draws the core, routes the sequencer and runs the whole sign-off (well over an hour on 8 cores, over the 30 minutes that CI aims at) |
+| `make sweeps` | runs the averaged model over load and input from the `model` bench's parameters of the last sign-off and draws doc/model_*.png |
+| `make crossings` | runs every built row's bench at the crossings of process, supply and temperature and writes doc/crossings.rst, in well over an hour |
+
+`.ci/run` installs what it needs, runs the tests and the sign-off, and prints the open items.
