@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 import sys
@@ -83,16 +84,19 @@ def rows(table):
     return found
 
 
-def run(bench, corner, build):
+def run(bench, corner, build, cores):
     """One signoff sim run: the figure lines it printed and its row table's rows, or why it gave none."""
     folder = build / f"{bench}_{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(folder),
+               "-j", str(cores)]
     print(f"running {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     print(f"finished {bench} at {corner}", flush=True)
     printed = [line for line in result.stdout.splitlines() if line.startswith((f"{bench} {corner} ", f"{bench} {corner}:"))]
     table = folder / "spec" / "table.md"
-    if result.returncode != 0 or not table.is_file():
+    # A missed row also ends signoff sim with a non-zero code, so the row table is read whenever there is one;
+    # a point that crashed or timed out shows as a row that was not measured, and its printed line says why.
+    if not table.is_file():
         last = (result.stdout + result.stderr).strip().splitlines()
         found = [[f"{bench} bench", "", "", "", corner, f"run failed: {last[-1] if last else 'no output'}"]]
     else:
@@ -100,6 +104,10 @@ def run(bench, corner, build):
             found = rows(table.read_text())
         except CrossingError as error:
             found = [[f"{bench} bench", "", "", "", corner, f"row table unread: {error}"]]
+        if result.returncode != 0 and all(row[5].startswith("met") for row in found):
+            last = (result.stdout + result.stderr).strip().splitlines()
+            found.append([f"{bench} bench", "", "", "", corner,
+                          f"run failed with every row met: {last[-1] if last else 'no output'}"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "outcome.json").write_text(json.dumps({"printed": printed, "rows": found}))
     return printed, found
@@ -134,22 +142,24 @@ def main(arguments):
     parser.add_argument("--bench", action="append", choices=BENCHES, help="run only these benches")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="run only these corners")
     parser.add_argument("--build", type=Path, default=Path("build/crossings"))
-    parser.add_argument("--jobs", type=int, default=5, help="signoff sim runs at once")
+    parser.add_argument("--jobs", type=int, default=2, help="signoff sim runs at once")
+    parser.add_argument("--cores", type=int, help="cores for each run (default: the machine's cores over --jobs)")
     options = parser.parse_args(arguments)
+    cores = options.cores or max(1, len(os.sched_getaffinity(0)) // options.jobs)
 
     # Run the chosen points, and take every other point from its last run, so that the record stays whole.
     chosen = [(bench, corner) for bench in options.bench or BENCHES for corner in options.corner or CORNERS]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        fresh = dict(zip(chosen, pool.map(lambda point: run(*point, options.build), chosen)))
+        fresh = dict(zip(chosen, pool.map(lambda point: run(*point, options.build, cores), chosen)))
     points = [(bench, corner) for bench in BENCHES for corner in CORNERS]
     results = [(bench, fresh.get((bench, corner)) or stored(bench, corner, options.build)) for bench, corner in points]
     RECORD.write_text(record(results))
     print(f"wrote {RECORD}")
     failed = [row for _, (_, found) in results for row in found if row[5].startswith(("run failed", "row table unread"))]
-    if failed:
-        print(f"{len(failed)} runs gave no row table, and the record says so")
-        return 1
-    return 0
+    unfinished = [line for _, (printed, _) in results for line in printed if "had not finished" in line]
+    missed = [row for _, (_, found) in results for row in found if not row[5].startswith(("met", "run failed", "row table"))]
+    print(f"{len(failed)} runs failed, {len(unfinished)} points timed out, {len(missed)} rows missed or not measured")
+    return 1 if failed or unfinished else 0
 
 
 if __name__ == "__main__":

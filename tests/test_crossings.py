@@ -43,3 +43,32 @@ def test_stored_outcome_is_read_back_or_reported_missing(tmp_path):
     folder.mkdir()
     (folder / "outcome.json").write_text('{"printed": ["pd ff_cold: iin_ua=1.1"], "rows": [["r", "at most 2", "1.1", "uA", "ff_cold", "met"]]}')
     assert crossings.stored("pd", "ff_cold", tmp_path) == (["pd ff_cold: iin_ua=1.1"], [["r", "at most 2", "1.1", "uA", "ff_cold", "met"]])
+
+
+def test_missed_rows_are_read_although_signoff_exits_non_zero(tmp_path, monkeypatch):
+    class Result:
+        returncode = 1
+        stdout = "pump ss_hot vdd=0.9: vout_mean_v=2.61\nNot a sign-off.\n"
+        stderr = ""
+
+    def fake(command, **_):
+        assert command[command.index("-j") + 1] == "3"
+        (tmp_path / "pump_ss_hot" / "spec").mkdir(parents=True)
+        (tmp_path / "pump_ss_hot" / "spec" / "table.md").write_text(TABLE)
+        return Result()
+
+    monkeypatch.setattr(crossings.subprocess, "run", fake)
+    printed, found = crossings.run("pump", "ss_hot", tmp_path, 3)
+    assert printed == ["pump ss_hot vdd=0.9: vout_mean_v=2.61"]
+    assert [row[5] for row in found] == ["met on the schematic", "missed on the schematic"]
+
+
+def test_run_without_a_table_is_a_failed_run(tmp_path, monkeypatch):
+    class Result:
+        returncode = 2
+        stdout = ""
+        stderr = "SIGNOFF ERROR: no netlist\n"
+
+    monkeypatch.setattr(crossings.subprocess, "run", lambda command, **_: Result())
+    _, found = crossings.run("wake", "ff_cold", tmp_path, 1)
+    assert found == [["wake bench", "", "", "", "ff_cold", "run failed: SIGNOFF ERROR: no netlist"]]
