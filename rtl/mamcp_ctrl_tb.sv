@@ -227,26 +227,18 @@ module mamcp_ctrl_tb;
         cycles(4);
     endtask
 
-    task automatic pg_glitch();
-        begin_case("high glitch shorter than the set count");
+    // A run of cmp at level one sample shorter than the count that would flip pg, which must leave pg alone
+    task automatic short_run(string name, logic level, int count);
+        logic pg_before;
+        begin_case(name);
         mid_cycle();
-        cmp = 1'b1;
-        cycles(SetSamples - 1);
+        pg_before = pg;
+        cmp = level;
+        cycles(count - 1);
         #(Period / 4);
-        cmp = 1'b0;
-        cycles(SetSamples + 4);
-        expect_flag("pg", pg, 1'b0);
-    endtask
-
-    task automatic pg_drop();
-        begin_case("low drop shorter than the clear count");
-        mid_cycle();
-        cmp = 1'b0;
-        cycles(ClearSamples - 1);
-        #(Period / 4);
-        cmp = 1'b1;
-        cycles(ClearSamples + 4);
-        expect_flag("pg", pg, 1'b1);
+        cmp = !level;
+        cycles(count + 4);
+        expect_flag("pg", pg, pg_before);
     endtask
 
     task automatic samples_before_run();
@@ -261,20 +253,28 @@ module mamcp_ctrl_tb;
         cycles(4);
     endtask
 
-    task automatic pd_during_run();
-        begin_case("pd during run");
+    // Clear the sequencer by PD high or by RDY low, and release it
+    task automatic clear(bit by_rdy, bit active);
+        if (by_rdy) rdy = !active;
+        else pd = active;
+    endtask
+
+    task automatic clear_during_run(string name, bit by_rdy);
+        begin_case(name);
         start_up();
         expect_flag("pg", pg, 1'b1);
-        pd = 1'b1;
+        clear(by_rdy, 1'b1);
         #(Settle);
         expect_flag("run", run, 1'b0);
         expect_flag("pg", pg, 1'b0);
         cycles(3);
         mid_cycle();
-        pd = 1'b0;
+        clear(by_rdy, 1'b0);
         expect_rise_on_edge("run", RunDelay);
         cycles(SetSamples + 2);
+    endtask
 
+    task automatic short_pd_pulse();
         begin_case("short pd pulse between edges");
         mid_cycle();
         pd = 1'b1;
@@ -284,44 +284,17 @@ module mamcp_ctrl_tb;
         cycles(SetSamples + 2);
     endtask
 
-    task automatic rdy_falls_during_run();
-        begin_case("rdy falls during run");
-        start_up();
-        expect_flag("pg", pg, 1'b1);
-        rdy = 1'b0;
-        #(Settle);
-        expect_flag("run", run, 1'b0);
-        expect_flag("pg", pg, 1'b0);
-        cycles(3);
+    // Release the clear at a time after a rising edge, for example just before or just after one
+    task automatic release_at(string name, bit by_rdy, realtime after_edge);
+        begin_case(name);
         mid_cycle();
-        rdy = 1'b1;
-        expect_rise_on_edge("run", RunDelay);
-        cycles(SetSamples + 2);
-    endtask
-
-    task automatic release_near_edge();
-        begin_case("clear released just before an edge");
-        power_down();
-        @(posedge clk);
-        #(Period - NearEdge);
-        pd = 1'b0;
-        expect_rise_on_edge("run", RunDelay);
-        cycles(SetSamples + 2);
-
-        begin_case("clear released just after an edge");
-        power_down();
-        @(posedge clk);
-        #(NearEdge);
-        pd = 1'b0;
-        expect_rise_on_edge("run", RunDelay);
-        cycles(SetSamples + 2);
-
-        begin_case("rdy rises just before an edge");
-        mid_cycle();
-        rdy = 1'b0;
+        clear(by_rdy, 1'b1);
         cycles(2);
-        #(Period - NearEdge);
-        rdy = 1'b1;
+        // Every caller passes a delay above zero
+        /* verilator lint_off ZERODLY */
+        #(after_edge);
+        /* verilator lint_on ZERODLY */
+        clear(by_rdy, 1'b0);
         expect_rise_on_edge("run", RunDelay);
         cycles(SetSamples + 2);
     endtask
@@ -423,15 +396,19 @@ module mamcp_ctrl_tb;
 
         clear_holds();
         run_delay();
-        pg_glitch();
+        short_run("high glitch shorter than the set count", 1'b1, SetSamples);
         pg_set();
-        pg_drop();
+        short_run("low drop shorter than the clear count", 1'b0, ClearSamples);
         pg_clear();
-        pg_glitch();
+        short_run("high glitch shorter than the set count", 1'b1, SetSamples);
         samples_before_run();
-        pd_during_run();
-        rdy_falls_during_run();
-        release_near_edge();
+        clear_during_run("pd during run", 1'b0);
+        short_pd_pulse();
+        clear_during_run("rdy falls during run", 1'b1);
+        release_at("clear released just before an edge", 1'b0, Period - NearEdge);
+        release_at("clear released just after an edge", 1'b0, NearEdge);
+        release_at("rdy rises just before an edge", 1'b1, Period - NearEdge);
+        release_at("rdy rises just after an edge", 1'b1, NearEdge);
         clock_stopped_in_clear();
         random_run();
 
