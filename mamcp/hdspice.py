@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from mamcp.measure import MeasureError, spice_number
+
 PORTS = ("VIN", "VSS", "PD", "RDY", "CLK", "CMP", "RUN", "PG")
 SUPPLIES = {"VPWR": "VIN", "VPB": "VIN", "VGND": "VSS", "VNB": "VSS"}
 BACKSLASH = "\\"
@@ -75,7 +77,6 @@ def needed(cells, used):
 # Diffusion beside each gate, as the project's own cells estimate it
 DIFFUSION_UM = 0.29
 WIDTH = re.compile(r"w=([0-9.eE+-]+)u", re.IGNORECASE)
-SUFFIX = {"F": 1e-15, "P": 1e-12, "N": 1e-9}
 
 
 def with_junctions(lines):
@@ -108,9 +109,13 @@ def with_junctions(lines):
 def spef_loads(text):
     """{net: farads} of every net's total capacitance in a SPEF file."""
     unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, re.MULTILINE)
-    if not unit or unit.group(2).upper()[0] not in SUFFIX:
+    # The unit is a number and a farad word, such as 1 PF or 1 FF.
+    if not unit or not unit.group(2).upper().endswith("F"):
         raise NetlistError("the SPEF file gives no capacitance unit")
-    scale = float(unit.group(1)) * SUFFIX[unit.group(2).upper()[0]]
+    try:
+        scale = spice_number(unit.group(1) + unit.group(2)[:-1])
+    except MeasureError:
+        raise NetlistError(f"cannot read the SPEF unit {unit.group(0)!r}") from None
     names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, re.MULTILINE))
     loads = {}
     for line in text.splitlines():

@@ -1,10 +1,22 @@
 """Steady-state figures over whole clock periods."""
 
+import re
+
 import numpy as np
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 class MeasureError(ValueError):
     pass
+
+
+def spice_number(text):
+    """A SPICE number such as 100u, 0 or 2e-5."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1)
 
 
 def rising_edges(time, clock, threshold):

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from mamcp import measure, model, pump_post, rawfile
-from mamcp.pump_post import spice_number
+from mamcp.measure import spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"

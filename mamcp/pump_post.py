@@ -1,7 +1,6 @@
 """Pump bench figures from its raw file."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,17 +10,8 @@ from mamcp import measure, rawfile
 
 AVERAGE_SECONDS = 1e-6
 SETTLED_VOLTS = 5e-3
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 SWITCHES = {"s1": ("v(vin)", "v(xtop.xcore.n1)"), "s2": ("v(xtop.xcore.n1)", "v(xtop.xcore.n2)"),
             "s3": ("v(xtop.xcore.n2)", "v(xtop.xcore.n3)"), "s4": ("v(xtop.xcore.n3)", "v(vout)")}
-
-
-def spice_number(text):
-    """A SPICE number such as 100u, 0 or 2e-5."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise measure.MeasureError(f"{text!r} is not a SPICE number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1)
 
 
 def switch_current(vectors, switch):
@@ -75,8 +65,8 @@ def main(arguments):
     raw = Path(os.environ.get("SIGNOFF_DIR", "."), arguments[0] if arguments else "pump.raw")
     print(f"reading {raw}")
     try:
-        vdd = spice_number(os.environ["SIGNOFF_VDD"])
-        iload = spice_number(os.environ.get("SIGNOFF_ILOAD", "0"))
+        vdd = measure.spice_number(os.environ["SIGNOFF_VDD"])
+        iload = measure.spice_number(os.environ.get("SIGNOFF_ILOAD", "0"))
         found = figures(rawfile.read(raw), vdd, iload)
     except (OSError, KeyError, rawfile.RawError, measure.MeasureError) as error:
         print(f"pump measurement failed: {error}")

@@ -5,7 +5,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from mamcp.pump_post import spice_number
+from mamcp.measure import spice_number
 
 PREFIX = "xtop.xcore."
 

@@ -174,10 +174,10 @@ def test_switch_current_takes_its_sign_from_the_terminals():
 @pytest.mark.parametrize("text, value", [("100u", 100e-6), ("20u", 20e-6), ("0", 0.0), ("1.0", 1.0), ("2e-5", 2e-5),
                                          ("0.5m", 0.5e-3), ("1meg", 1e6)])
 def test_spice_numbers(text, value):
-    assert pump_post.spice_number(text) == pytest.approx(value)
+    assert measure.spice_number(text) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("text", ["", "u100", "100x", "1.2.3"])
 def test_garbled_spice_number_fails(text):
     with pytest.raises(measure.MeasureError):
-        pump_post.spice_number(text)
+        measure.spice_number(text)
