@@ -18,10 +18,11 @@ HEADER = """Crossings
 The benches of every built row were run once at the crossings of process, supply and temperature that the
 specification's ranges allow, with each resistor and capacitor pairing. This file is written by ``make crossings``
 (``python3 -m mamcp.crossings``), which runs ``signoff sim {config} BENCH --corner CORNER`` for each bench and
-corner below. It copies the figures that each run printed, and the rows of signoff's row table, met or not. Rows
-that the specification names at one corner only (row f, the mismatch rows) have no entry in the table here, but the
-figures of their benches are printed. A run of some benches or corners only (``--bench``, ``--corner``) takes
-every other point from its last run in ``build/crossings``.
+corner below. It copies the figures that each run printed, and the rows of signoff's row table, met or not. Row f
+is named at typical only, so its entries here are figures and not misses of the specification. A row that a point
+left unmeasured has its reason in the printed figures. A run of some benches or corners only (``--bench``,
+``--corner``) takes every other point from its last run in ``build/crossings``, and ``--record`` runs nothing and
+writes the record from the last runs.
 
 .. list-table::
    :header-rows: 1
@@ -144,11 +145,13 @@ def main(arguments):
     parser.add_argument("--build", type=Path, default=Path("build/crossings"))
     parser.add_argument("--jobs", type=int, default=2, help="signoff sim runs at once")
     parser.add_argument("--cores", type=int, help="cores for each run (default: the machine's cores over --jobs)")
+    parser.add_argument("--record", action="store_true", help="run nothing, and write the record from the last runs")
     options = parser.parse_args(arguments)
     cores = options.cores or max(1, len(os.sched_getaffinity(0)) // options.jobs)
 
     # Run the chosen points, and take every other point from its last run, so that the record stays whole.
-    chosen = [(bench, corner) for bench in options.bench or BENCHES for corner in options.corner or CORNERS]
+    chosen = [] if options.record else [(bench, corner) for bench in options.bench or BENCHES
+                                        for corner in options.corner or CORNERS]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         fresh = dict(zip(chosen, pool.map(lambda point: run(*point, options.build, cores), chosen)))
     points = [(bench, corner) for bench in BENCHES for corner in CORNERS]
