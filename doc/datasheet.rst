@@ -449,10 +449,17 @@ Crossings
 ---------
 
 ``make crossings`` ran every built row's bench once at ss with 0.9 V and 70 C and at ff with 1.1 V and 0 C, each with
-both pairings of resistors and MIM density (doc/crossings.rst). The sequencer keeps its counts at all four
-crossings. At both ss crossings the pump does not start at 0.9 V with 20 uA, and at ss with 70 C the function row
-reads 2.48 V at 0.9 V and 100 uA. At ff with 1.1 V and 0 C with high resistors and low MIM density VOUT is 3.38 V at
-1.0 V and 3.72 V at 1.1 V. Of the 16 pump runs there, 13 ran out of signoff's 60-minute time-out on a loaded machine and are not recorded, and three wake runs failed on a sequencer netlist that was rebuilt while they started. Both stand in ``signoff/pending``.
+both pairings of resistors and MIM density (doc/crossings.rst, extracted core, runs of commit 320854f). Both ff
+crossings meet every row that the specification holds there, with VOUT of 2.95 to 3.95 V at 100 uA over 0.9 to
+1.1 V. The sequencer keeps its counts, the stress rows hold (3.69 V at most on a 5 V device), and a wake-up with
+VOUT between the comparator's thresholds raises PG at 3.73 V or more at all four crossings.
+
+The ss crossings are where the macro fails. With low resistors and high MIM density it does not start from
+power-down even at 1.0 V (VOUT stays at 0.08 V, so rows c and d miss), at 0.9 V it collapses with the stage nodes
+started near their final levels, and row b reads 42.5 %, because the oscillator runs the pump at 23.9 MHz. With
+high resistors and low MIM density it starts at 1.0 V (PG at 6.92 us with 2.80 V) but not at 0.9 V and 20 uA, and
+gives 2.48 V at 0.9 V and 100 uA. Stage nodes that start below VIN are the cause found so far (doc/failures.rst).
+The stretch row for 0.8 V input misses at all four crossings. These misses stand in ``signoff/pending``.
 
 Integration
 -----------
@@ -479,5 +486,5 @@ Open items
 ----------
 
 The rows that the extracted core misses (the function row at ss_cold and 0.9 V, row d at ss_cold, row f at tt)
-stand in ``signoff/pending`` with their three attempts, as do the pump runs at the crossings that ran out of time.
+stand in ``signoff/pending`` with their three attempts, as do the misses at the ss crossings.
 The stretch row for 0.8 V input is unmet.

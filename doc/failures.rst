@@ -103,6 +103,38 @@ Extracted core dead at ss_cold and 0.9 V
    At the crossings the same happens at ss and 70 C, where with low resistors and high MIM density the pump does
    not even start at 1.0 V and 100 uA (doc/crossings.rst).
 
+Stage nodes start below VIN after power-down
+   The crossing runs of commit 320854f found the macro dead after power-down at ss and 70 C with low resistors and
+   high MIM density. At 1.0 V and 100 uA VOUT stayed at 0.08 V and 23 nC went to the substrate (``wake``). When PD
+   falls, N1, N2 and N3 sit at 0.75, 0.50 and 0.25 V and VOUT at 0 V (the same deck cut at 0.3 us), so each switch's
+   source diffusion forward-biases into its well and the substrate PNP takes most of the charge that the pump moves. Scratch runs of the same decks added a
+   native NMOS (nfet_05v0_nvt, 4/0.9, gate and drain on VIN) from VIN to N1, N2, N3 and VOUT at the deck's top
+   level, so that every stage node starts near VIN. The ss_cold decks came from the sign-off run of 6da6c83, whose
+   sequencer netlist predates the power-good fix, which does not act before PG. The results were as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point (extracted core)
+        - Without the devices
+        - With them
+      * - ss, 70 C, low R, high MIM, 1.0 V, 100 uA
+        - 0.08 V, no PG, 23 nC
+        - 2.0 V at 3.93 us, PG at 7.15 us with 2.93 V, 2.1 nC
+      * - ss_cold, 0.9 V, 20 uA
+        - never 2.0 V, 7.8 nC
+        - 2.0 V at 7.49 us, 0.16 nC
+      * - ss, 70 C, low R, high MIM, 0.9 V, 20 uA
+        - 0.02 V, 15 nC
+        - 1.01 V at most, 1.7 nC
+      * - ss_cold, 0.9 V, 100 uA (``pump``)
+        - 0.02 V
+        - 2.32 V at 10 us and still rising, so not settled
+
+   The same devices at 1/0.9 did not start the first point. The devices are not in the design yet. They belong
+   inside the drawn core, where the stage nodes are, and their leakage back into VIN once the nodes pump above it,
+   the power-down current and the stress rows have not been run with them.
+
 Bias and oscillator
 -------------------
 
