@@ -80,9 +80,9 @@ copy, the RTL slip by the testbench (74,052 failures) and the delay slip by the 
 and signoff's own check of them runs in `.ci/run`.
 
 `make crossings` ran every built row's bench once at ss with 0.9 V and 70 C and at ff with 1.1 V and 0 C, each with
-both resistor and capacitor pairings (doc/crossings.rst). At both ss crossings the pump does not start at 0.9 V with
-20 uA. Most pump runs there ran out of signoff's time-out on a loaded machine and are not recorded. These items stand
-in `signoff/pending` too.
+both resistor and capacitor pairings (doc/crossings.rst). The ff crossings meet every row. At ss with low resistors
+and high MIM density the macro does not start from power-down and row b reads 42.5 %, and at ss with the other
+pairing it does not start at 0.9 V with 20 uA. These misses stand in `signoff/pending`.
 
 ## Running it
 
