@@ -120,7 +120,7 @@ because at ss_cold a pg_q set at power-up outlived the clear while VIN ramped up
 Performance
 -----------
 
-Every transistor figure in this section comes from one ``signoff run signoff/mamcp.toml`` (the sign-off run of commit 6da6c83 in a clean clone), in which the
+Every transistor figure in this section comes from one ``signoff run signoff/mamcp.toml`` (the sign-off run of commit 927660c in a clean clone), in which the
 pump core is the netlist extracted from its layout, the sequencer is the kit's transistor netlists of its routed
 cells with estimated junctions and the routed wiring, and the other blocks are schematics with the top level's
 estimated wire loads and the substrate PNPs of ``benches/substrate.inc``. The pump figures are the ``pump`` bench's,
@@ -139,38 +139,38 @@ circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD)
      - Source
    * - Function at typical, VOUT at 1.0 V and 100 uA
      - at least 2.7 V
-     - 3.44 V
+     - 3.45 V
      -
      -
      - extracted
    * - Function over 0.9 to 1.1 V, VOUT at 100 uA (worst input)
      - at least 2.7 V
-     - 2.83 V
-     - **collapses, unmet**
+     - 2.80 V
+     - **2.28 V at 10 us, not settled, unmet**
      - 3.03 V
      - extracted
    * - a, VOUT at 1.0 V and 100 uA
      - at least 2.7 V
-     - 3.44 V
+     - 3.45 V
      - 3.30 V
-     - 3.50 V
+     - 3.49 V
      - extracted
    * - b, efficiency at 1.0 V and 100 uA
      - at least 45 %
-     - 51.4 %
+     - 51.7 %
      - 52.2 %
-     - 53.5 %
+     - 53.3 %
      - extracted
    * - c, PD falling to PG rising, 1.0 V and 100 uA
      - at most 10 us
      - 5.40 us
-     - 9.44 us
+     - 9.19 us
      - 4.41 us
      - extracted
    * - c, VOUT when PG first rises
      - at least 2.4 V
-     - 2.85 V
-     - 2.77 V
+     - 2.86 V
+     - 2.74 V
      - 3.46 V
      - extracted
    * - c, PG rising threshold, 30 mismatch samples
@@ -179,15 +179,15 @@ circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD)
      -
      -
      - schematic
-   * - c, VOUT when PG first rises after power-up with PG set (tt and ss_cold after PG was gated with RUN)
+   * - c, VOUT when PG first rises after power-up with PG set
      - at least 2.4 V
-     - 2.80 V
+     - 2.79 V
      - 2.77 V
-     - 3.44 V
+     - 3.47 V
      - extracted
    * - d, PD falling to VOUT at 2.0 V, 0.9 V and 20 uA
      - at most 20 us
-     - 5.41 us
+     - 5.44 us
      - **never, unmet**
      - 2.01 us
      - extracted
@@ -223,9 +223,9 @@ circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD)
      - schematic
    * - Model against transistors, VOUT at 1.0 V and 100 uA
      - at most 3 %
+     - 0.10 %
      - 0.30 %
-     - 0.30 %
-     - 0.45 %
+     - 0.36 %
      - model
    * - Ripple at 1.0 V and 100 uA (stretch)
      - at most 80 mV
@@ -237,7 +237,7 @@ circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD)
      - at most 20 us
      - never
      - never
-     - 9.73 us
+     - 9.83 us
      - extracted
    * - Sequencer testbench failures and unknown outputs
      - 0
@@ -258,17 +258,12 @@ circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD)
      -
      - logic
 
-In that run the power-up row read 0 V at ss_cold, because a power-good flip-flop set at power-up outlived the clear.
-PG is now gated with RUN, and ``signoff sim signoff/mamcp.toml powerup`` at that design gave 2.80 V at tt and
-2.77 V at ss_cold. The other rows were not run again after that change, which leaves the sequencer's timing in
-normal operation as it was.
-
 The corners are those of the rows. Where a row names its own input (1.0 V for rows a to c), it is run at that input
 with each corner's process, temperature and passives.
 
-At 0.9 V input and 100 uA VOUT is 2.83 V at tt and 3.03 V at ff_hot. At ss_cold and 0.9 V the extracted core does
-not hold its output: VOUT collapses to a few mV, against the 2.7 V of the specification, and with 20 uA it never
-reaches 2 V. At 1.1 V VOUT is 3.89 V at tt, 3.81 V at ss_cold and 3.88 V at ff_hot. With no load at tt the
+At 0.9 V input and 100 uA VOUT is 2.80 V at tt and 3.03 V at ff_hot. At ss_cold and 0.9 V the extracted core does
+not hold its output. VOUT drops to about 2.05 V when the load starts and recovers only slowly, to 2.28 V at 10 us,
+so the pump bench finds no settled value, and with 20 uA VOUT reaches only 0.21 V. At 1.1 V VOUT is 3.89 V at tt, 3.81 V at ss_cold and 3.88 V at ff_hot. With no load at tt the
 macro draws 265 uA, with VOUT at 3.91 V, against the 220 uA of the specification.
 
 .. figure:: ripple_tt.png
@@ -291,7 +286,7 @@ oscillator and phase generator at the input and at 0.8 of it, the flying and str
 core's netlist, each switch's on-resistance at its kicked gate level, and the overhead and switch windows from a
 no-load run of the core on the phase generator. It then runs the whole circuit at 1.0 V and 100 uA for comparison.
 
-.. list-table:: Model against the extracted transistors at 1.0 V and 100 uA (``model``, the sign-off run of commit 6da6c83 in a clean clone)
+.. list-table:: Model against the extracted transistors at 1.0 V and 100 uA (``model``, the sign-off run of commit 927660c in a clean clone)
    :header-rows: 1
 
    * - Figure
@@ -303,16 +298,16 @@ no-load run of the core on the phase generator. It then runs the whole circuit a
      - 3.313 V
      - 3.481 V
    * - VOUT, transistors
-     - 3.443 V
+     - 3.450 V
      - 3.303 V
-     - 3.497 V
+     - 3.494 V
    * - Efficiency, model and transistors
-     - 51.9 and 51.4 %
+     - 51.9 and 51.7 %
      - 53.3 and 52.2 %
-     - 53.2 and 53.5 %
+     - 53.2 and 53.3 %
    * - Ripple, model and transistors
-     - 33.2 and 37.7 mV
-     - 38.0 and 45.1 mV
+     - 33.2 and 37.8 mV
+     - 38.0 and 45.3 mV
      - 41.2 and 43.4 mV
    * - Pump clock at 1.0 V
      - 18.2 MHz
@@ -338,7 +333,7 @@ no-load run of the core on the phase generator. It then runs the whole circuit a
    Peak-to-peak ripple of the averaged model on 100 pF (``make sweeps``).
 
 The model is an average and cannot show a pump that fails to start or collapses. At ss_cold and 0.9 V it gives
-about 2.6 V at 100 uA, where the extracted transistors collapse, and the curves there stand for a pump that is
+about 2.6 V at 100 uA, where the extracted transistors are at 2.28 V and still rising after 10 us, and the curves there stand for a pump that is
 running. Two sweep points were checked against the whole circuit at tt (``pump`` with ``--at``). At 1.0 V and 200 uA the
 model gives 2.960 V against 3.015 V on the transistors (1.9 % low), and at 0.9 V and 50 uA 3.218 V against 3.121 V
 (3.1 % high), because the pump clock peaks near 0.9 V above the line through the two clock runs. At 0.8 V and 50 uA
@@ -353,7 +348,7 @@ Wake-up and power-good
    Wake-up at tt with 100 uA (``wake``, extracted core, the sign-off run of commit 6da6c83, drawn by ``python3 -m
    mamcp.plots wake`` from its run folder). PD falls at 0.1 us, the pump starts near 1.2 us, and PG rises at 5.4 us.
 
-.. list-table:: Wake-up and power-good (``wake``, ``pgth``, ``powerup``, ``rewake``, the sign-off run of commit 6da6c83 in a clean clone)
+.. list-table:: Wake-up and power-good (``wake``, ``pgth``, ``powerup``, ``rewake``, the sign-off run of commit 927660c in a clean clone)
    :header-rows: 1
 
    * - Figure
@@ -362,18 +357,18 @@ Wake-up and power-good
      - ff_hot
    * - PD falling to PG rising, 1.0 V, 100 uA
      - 5.40 us
-     - 9.44 us
+     - 9.19 us
      - 4.41 us
    * - PD falling to VOUT at 2.0 V, 1.0 V, 100 uA
      - 2.09 us
-     - 4.66 us
+     - 4.65 us
      - 1.81 us
    * - PD falling to VOUT at 2.0 V, 0.9 V, 20 uA
-     - 5.41 us
+     - 5.44 us
      - never (unmet)
      - 2.01 us
    * - Charge lost to the substrate during that wake-up
-     - 2.5 nC
+     - 2.6 nC
      - 7.7 nC
      - 0.8 nC
    * - VOUT when PG rises after a wake-up with VOUT at 2.5 V
@@ -431,7 +426,7 @@ Liberty with a 5 % derate and a 100 ns clock, and routes with no violation.
 Power-down
 ----------
 
-In power-down at ff_hot and 1.1 V with the output unloaded the macro draws 1.17 uA from VIN (``pd``, the sign-off run of commit 6da6c83 in a clean clone). The hd cells
+In power-down at ff_hot and 1.1 V with the output unloaded the macro draws 1.17 uA from VIN (``pd``, the sign-off run of commit 927660c in a clean clone). The hd cells
 stay powered and draw 39 nA of it at ff_hot (``ctrl``). VOUT keeps the power-good divider, which discharges the
 output capacitor at about 1.5 uA.
 

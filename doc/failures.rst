@@ -100,6 +100,8 @@ Extracted core dead at ss_cold and 0.9 V
    PNPs' diodes. The schematic with the estimated strays held about 2.69 V, so the extra load that the drawn gate
    lines, keeper phases and VH carry is the suspect. The function row and rows d and f stand in ``signoff/pending``
    with their figures.
+   The sign-off runs of 6da6c83 and 927660c no longer collapse at 100 uA. VOUT drops to about 2.05 V when the load
+   starts and is still rising through 2.28 to 2.31 V at 10 us, so the ``pump`` bench finds no settled value.
    At the crossings the same happens at ss and 70 C, where with low resistors and high MIM density the pump does
    not even start at 1.0 V and 100 uA (doc/crossings.rst).
 
@@ -128,10 +130,11 @@ Stage nodes start below VIN after power-down
         - 0.02 V, 15 nC
         - 1.01 V at most, 1.7 nC
       * - ss_cold, 0.9 V, 100 uA (``pump``)
-        - 0.02 V
-        - 2.32 V at 10 us and still rising, so not settled
+        - 2.31 V at 10 us and still rising
+        - 2.32 V at 10 us and still rising
 
-   The same devices at 1/0.9 did not start the first point. The devices are not in the design yet. They belong
+   The devices help the start from power-down but leave the loaded pump at ss_cold and 0.9 V as it was. The same
+   devices at 1/0.9 did not start the first point. The devices are not in the design yet. They belong
    inside the drawn core, where the stage nodes are, and their leakage back into VIN once the nodes pump above it,
    the power-down current and the stress rows have not been run with them.
 

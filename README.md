@@ -30,30 +30,26 @@ block runs at each corner and carries the load and input sweeps.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mamcp.toml` in `.ci/run` on a clean clone of commit 6da6c83,
-and one `signoff run signoff/mamcp_core.toml` on another clean clone of the same commit, which ended in SIGNOFF PASS.
+Every figure below comes from the two sign-off runs of `.ci/run` on a clean clone of commit 927660c with an empty
+home folder. `signoff run signoff/mamcp.toml` ended in SIGNOFF OPEN, with every failed item in `signoff/pending`, and
+`signoff run signoff/mamcp_core.toml` in SIGNOFF PASS. `.ci/run` took 3335 s.
 The pump core is the netlist extracted from its layout, the sequencer is the kit's transistor netlists of its routed
 cells, and the other blocks are schematics with the top level's estimated wire loads. signoff's own table calls every
 row of the first configuration "on the schematic", because its other blocks are not drawn. Each row is the worst over
 the corners tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C, high R, low MIM) and ff_hot (1.1 V, 70 C, low R, high MIM), except
 where the specification names one corner. doc/datasheet.rst gives every corner.
 
-That `.ci/run` ended in SIGNOFF FAIL: the power-up row read 0 V at ss_cold, because a power-good flip-flop set at
-power-up outlived the clear of the synthesised sequencer. The filter is now cleared on every clock before RUN and PG
-is gated with RUN, and `signoff sim signoff/mamcp.toml powerup` then gave 2.80 V at tt and 2.77 V at ss_cold. The
-whole sign-off has not been run again on that change.
-
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Whole circuit at typical, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.44 V | tt | extracted |
-| Mean VOUT at 100 uA over 0.9 to 1.1 V input | at least 2.7 V | **collapses, unmet** | ss_cold, 0.9 V | extracted |
+| Whole circuit at typical, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.45 V | tt | extracted |
+| Mean VOUT at 100 uA over 0.9 to 1.1 V input | at least 2.7 V | **2.28 V at 10 us, not settled, unmet** | ss_cold, 0.9 V | extracted |
 | a, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.30 V | ss_cold | extracted |
 | a, the core alone on the phase generator (core configuration) | at least 2.7 V | met | every corner | extracted |
-| b, efficiency at 1.0 V and 100 uA | at least 45 % | 51.4 % | tt | extracted |
-| c, PD falling to PG rising | at most 10 us | 9.44 us | ss_cold | extracted |
-| c, VOUT when PG first rises | at least 2.4 V | 2.77 V | ss_cold | extracted |
+| b, efficiency at 1.0 V and 100 uA | at least 45 % | 51.7 % | tt | extracted |
+| c, PD falling to PG rising | at most 10 us | 9.19 us | ss_cold | extracted |
+| c, VOUT when PG first rises | at least 2.4 V | 2.74 V | ss_cold | extracted |
 | c, PG threshold over 30 mismatch samples | at least 2.4 V | 2.518 V | tt, sample 23 | schematic |
-| c, VOUT when PG first rises after power-up with PG set | at least 2.4 V | 2.77 V (after the fix below) | ss_cold | extracted |
+| c, VOUT when PG first rises after power-up with PG set | at least 2.4 V | 2.77 V | ss_cold | extracted |
 | d, PD falling to VOUT at 2.0 V, 0.9 V and 20 uA | at most 20 us | **never, unmet** | ss_cold | extracted |
 | e, power-down input current at 1.1 V | at most 2 uA | 1.17 uA | ff_hot | extracted |
 | f, no-load input current at 1.0 V | at most 220 uA | **265 uA, unmet** | tt | extracted |
@@ -61,7 +57,7 @@ whole sign-off has not been run again on that change.
 | g, largest terminal-pair voltage of a 5 V device | at most 5.5 V | 3.43 V | ff_hot | extracted |
 | Bias start-up after PD falls | at most 2 us | 1.08 us | ss_cold | schematic |
 | Bias start-up after a 100 us VIN ramp | at most 2 us | 0 us | every corner | schematic |
-| Model against the transistors, VOUT at 1.0 V and 100 uA | at most 3 % | 0.45 % | ff_hot | model |
+| Model against the transistors, VOUT at 1.0 V and 100 uA | at most 3 % | 0.36 % | ff_hot | model |
 | Ripple at 1.0 V and 100 uA (stretch) | at most 80 mV | 41.2 mV | ff_hot | model |
 | PD falling to VOUT at 2.0 V, 0.8 V and 20 uA (stretch) | at most 20 us | **never, unmet** | tt, ss_cold | extracted |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 and 0 | | logic |
@@ -70,8 +66,9 @@ whole sign-off has not been run again on that change.
 | PG after a wake-up with VOUT between the thresholds (own row) | at least 2.52 V | 3.80 V | ss_cold | extracted |
 | Smallest phase-generator gap over 20 mismatch samples (own row) | at least 1 ns | 1.49 ns | tt, sample 19 | schematic |
 
-The drawn core cannot hold its output at ss_cold and 0.9 V. With 100 uA it collapses, and with 20 uA it never starts,
-while the same input at tt and ff_hot gives 2.83 V and 3.03 V at 100 uA. The extracted core also draws 265 uA at no
+The drawn core cannot hold its output at ss_cold and 0.9 V. With 100 uA VOUT drops to about 2.05 V and is still
+rising through 2.28 V after 10 us, and with 20 uA it never starts, while the same input at tt and ff_hot gives 2.80 V
+and 3.03 V at 100 uA. The extracted core also draws 265 uA at no
 load against 220 uA. These rows stand in `signoff/pending` with their three attempts, and doc/failures.rst and
 doc/layout.rst give the causes found so far. The four planted faults (a layout wiring slip, a short flying capacitor,
 a shortened phase-gap delay that moves the model's switch duty, and an early power-good count in the RTL) are
