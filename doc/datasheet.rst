@@ -262,8 +262,8 @@ The corners are those of the rows. Where a row names its own input (1.0 V for ro
 with each corner's process, temperature and passives.
 
 At 0.9 V input and 100 uA VOUT is 2.80 V at tt and 3.03 V at ff_hot. At ss_cold and 0.9 V the extracted core does
-not hold its output. VOUT drops to about 2.05 V when the load starts and recovers only slowly, to 2.28 V at 10 us,
-so the pump bench finds no settled value, and with 20 uA VOUT reaches only 0.21 V. At 1.1 V VOUT is 3.89 V at tt, 3.81 V at ss_cold and 3.88 V at ff_hot. With no load at tt the
+not hold its output. VOUT drops to about 2.05 V when the load starts and recovers only slowly, to 2.28 V at 10 us
+(read from that run's waveform), so the pump bench finds no settled value, and with 20 uA VOUT reaches only 0.21 V. At 1.1 V VOUT is 3.89 V at tt, 3.81 V at ss_cold and 3.88 V at ff_hot. With no load at tt the
 macro draws 265 uA, with VOUT at 3.91 V, against the 220 uA of the specification.
 
 .. figure:: ripple_tt.png

@@ -138,6 +138,13 @@ Stage nodes start below VIN after power-down
    inside the drawn core, where the stage nodes are, and their leakage back into VIN once the nodes pump above it,
    the power-down current and the stress rows have not been run with them.
 
+Pump clock too fast at ss and 70 C with low resistors
+   In the same crossing runs row b read 42.5 % at ss, 70 C and 1.0 V with low resistors and high MIM density
+   (``pump``, extracted core). The beta multiplier's current follows n kT ln(8)/R, so the hot corner with low
+   resistors runs the pump at 23.9 MHz against 18.2 MHz at tt, and the overhead that scales with the clock lifts the
+   no-load input current to 354 uA. No fix is in the design yet. Two options have not been tried: a bias whose
+   current depends less on the resistor corner, and a timing capacitor that tracks the flying capacitors' density.
+
 Bias and oscillator
 -------------------
 

@@ -77,7 +77,8 @@ copy, the RTL slip by the testbench (74,052 failures) and the delay slip by the 
 and signoff's own check of them runs in `.ci/run`.
 
 `make crossings` ran every built row's bench once at ss with 0.9 V and 70 C and at ff with 1.1 V and 0 C, each with
-both resistor and capacitor pairings (doc/crossings.rst). The ff crossings meet every row. At ss with low resistors
+both resistor and capacitor pairings (doc/crossings.rst, extracted core, runs of commit 320854f). The ff crossings
+meet every row. At ss with low resistors
 and high MIM density the macro does not start from power-down and row b reads 42.5 %, and at ss with the other
 pairing it does not start at 0.9 V with 20 uA. These misses stand in `signoff/pending`.
 
@@ -102,7 +103,7 @@ To run the tests (the Python tests and the lint of the sequencer):
 | `make layout` | draws the pump core into `build/layout`, which the whole-circuit benches need |
 | `make ctrl` | places and routes the sequencer (about 80 s) and writes `build/ctrl/mamcp_ctrl.spice`, the transistor netlist that the whole-circuit benches simulate |
 | `make rtl-tb` | runs the sequencer's testbench and reset test on the RTL and on a Yosys netlist |
-| `make signoff` | draws the core, routes the sequencer and runs the whole sign-off (well over an hour on 8 cores, over the 30 minutes that CI aims at) |
+| `make signoff` | draws the core, routes the sequencer and runs the whole sign-off (about 50 minutes on 8 cores in the run of 927660c, over the 30 minutes that CI aims at) |
 | `make sweeps` | runs the averaged model over load and input from the `model` bench's parameters of the last sign-off and draws doc/model_*.png |
 | `make crossings` | runs every built row's bench at the crossings of process, supply and temperature and writes doc/crossings.rst, in well over an hour |
 
