@@ -94,6 +94,11 @@ To run the whole circuit pumping at typical:
 
     make bench BENCH=pump CORNER=tt
 
+It prints each point's figures and the rows that the bench measures. `signoff sim` exits with an error when one of
+those rows is missed, so at tt this command ends in a make error because of row f (265 uA against 220 uA, listed in
+`signoff/pending`). On a fresh clone with an empty home folder it took about 20 minutes, including the Python
+environment, the core layout and the sequencer's flow.
+
 To run the tests (the Python tests and the lint of the sequencer):
 
     make test
