@@ -1,16 +1,55 @@
 * mamcp pump core
 
 * plate driver, four tapered lvt inverters
-.subckt mamcp_core_plate VIN VSS VSSD IN OUT
+* The second and fourth stages, whose outputs are low in power-down, pull up from the headed rail VIND. Every
+* pull-down returns to VSS, so the plate is held at VSS by XN4 while the header is off.
+.subckt mamcp_core_plate VIN VIND VSS IN OUT
 XP1 A IN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN1 A IN VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 B A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XN2 B A VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XN1 A IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 B A VIND VIND sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XN2 B A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XP3 C B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-XN3 C B VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* 120 um: about 60 ohm into a 40 pF plate at ss_cold
-XP4 OUT C VIN VIN sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5
-XN4 OUT C VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+XN3 C B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* 120 um: about 60 ohm into a 50 pF plate at ss_cold
+XP4 OUT C VIND VIND sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.5
+XN4 OUT C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+.ends
+
+* headed driver rail VIND
+* A native NMOS passes VIN to VIND with its gate HG pumped to 2 VIN while RUN is high. In power-down HG and the
+* pump's nodes sit at VSS and VIND floats a few tenths of a volt up, where the header is off. A PMOS header would
+* need its gate below VSS, which a pump of PMOS devices reaches only a threshold short of -VIN.
+.subckt mamcp_core_head VIN VSS RUN P1 P2 HG VIND
+* pump supply RUNH, at VIN only while RUN is high
+XRP RUNB RUN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* 1 um length: leaks about 25 nA at ff_hot in power-down and is about 6 kohm at ss_cold
+XHP RUNH RUNB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHN RUNH RUNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHC RUNH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* pump clocks in phase with P1 and P2, so that both are low in the gaps and in power-down
+* The second stages pull up from RUNH, so neither leaks in power-down.
+XAP1 AB P1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAN1 AB P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XAP2 XA AB RUNH RUNH sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XAN2 XA AB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBP1 BB P2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN1 BB P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XBP2 XB BB RUNH RUNH sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XBN2 XB BB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gate doubler
+XCX X XA sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCY Y XB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XNX X Y RUNH VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNY Y X RUNH VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPX HG Y X HG sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPY HG X Y HG sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 1200 um: about 9 ohm at ss_cold with HG at 1.7 V, so that the plates' rising edges, which the final PMOS
+* slews, lose under 30 mV of their swing
+XH VIN HG VIND VSS sky130_fd_pr__nfet_05v0_nvt w=1200 l=0.9 nf=24 ad=174 as=188.5 pd=1207 ps=1307.5
 .ends
 
 * flying capacitor, 50 pF in twenty-eight 30 um units
@@ -84,19 +123,17 @@ XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 .subckt mamcp_core VIN VSS RUN P1 P2 G1 G2 VOUT
 
-* Every VIN-domain driver returns through this footer, which RUN opens. Standard NMOS leak under 1 pA/um at ff_hot,
-* where the lvt PMOS of the drivers leak about 70 nA/um, so power-down current stays within a few nA.
-* 240 um: 15 ohm at ss_cold, with the ground decoupling taking the edges
-XFT VSSD RUN VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=38.28 pd=301.9 ps=332.1
-XCD1 VIN VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD2 VIN VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD3 VIN VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD4 VIN VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* driver rail and its decoupling
+XHD VIN VSS RUN P1 P2 HG VIND mamcp_core_head
+XCD1 VIND VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD2 VIND VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD3 VIND VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD4 VIND VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * plate drivers
-XD1 VIN VSS VSSD P1 B1 mamcp_core_plate
-XD2 VIN VSS VSSD P2 B2 mamcp_core_plate
-XD3 VIN VSS VSSD P1 B3 mamcp_core_plate
+XD1 VIN VIND VSS P1 B1 mamcp_core_plate
+XD2 VIN VIND VSS P2 B2 mamcp_core_plate
+XD3 VIN VIND VSS P1 B3 mamcp_core_plate
 
 * flying capacitors
 XF1 N1 B1 mamcp_core_fly
@@ -107,9 +144,9 @@ XF3 N3 B3 mamcp_core_fly
 * Six units a side hold VH under the load of the larger boost capacitors at ss_cold.
 * The doubler plates are driven from the slow pump plates, so small inverters keep their shoot-through low.
 XIX BX B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNX BX B2 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNX BX B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIY BY B1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNY BY B1 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNY BY B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCX1 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX2 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX3 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -130,8 +167,9 @@ XCH1 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCH2 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate lines
-XL1 VIN VSS VSSD VH G1 GH1 GL1 mamcp_core_shift
-XL2 VIN VSS VSSD VH G2 GH2 GL2 mamcp_core_shift
+* The shifters' input stages return to VSS. Their pull-ups stay on VIN, because GB is high in power-down.
+XL1 VIN VSS VSS VH G1 GH1 GL1 mamcp_core_shift
+XL2 VIN VSS VSS VH G2 GH2 GL2 mamcp_core_shift
 
 * S1 keeper phase, GH2 clamped one threshold above VSS so that it reaches below VIN
 XCQ1 Q1 GH2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
