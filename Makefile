@@ -10,7 +10,7 @@ VENV = build/venv
 # Put the project's own Python first, so that every bench's measurement script finds numpy.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv lock layout ctrl rtl-tb rtl-lint test bench signoff sweeps crossings clean
+.PHONY: all venv lock layout wells ctrl rtl-tb rtl-lint test bench signoff sweeps crossings clean
 
 all: test
 
@@ -28,6 +28,10 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		$(CURDIR)/layout/mamcp_core.tcl > magic.log 2>&1
 	test -s build/layout/mamcp_core.gds
+
+# size the pumped wells' junctions in benches/substrate.inc from the drawn core
+wells: venv
+	python -m mamcp.wells
 
 # place and route the sequencer and write its transistor netlist to build/ctrl/
 ctrl:
