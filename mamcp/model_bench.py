@@ -26,7 +26,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 SWITCHES = {"s1": ("vin", "n1", "k1"), "s2": ("n1", "n2", "k2"), "s3": ("n2", "n3", "k3"), "s4": ("n3", "vout", "k4")}
 STAGES = {"n1": ("b1", "k1"), "n2": ("b2", "k2"), "n3": ("b3", "k3")}
 PLATES = ("b1", "b2", "b3")
-DRIVER_SUPPLY, DRIVER_GROUND, FOOTER_GROUND = "vin", "vssd", "vss"
+DRIVER_SUPPLY, DRIVER_RAIL, DRIVER_GROUND, HEADER_GATE = "vin", "vind", "vss", "hg"
 
 SETTLED_VOLTS = 5e-3
 SETTLED_AMPS = 3e-6
@@ -298,10 +298,10 @@ def resistances(folder, header, elements, vdd, windows):
     Every group is read at the corner's input (tag a) and at LOW_SHARE of it (tag b), with the switch levels, the
     kick and the drivers' supply and gate drive scaled alike.
     """
-    footer = channel(elements, DRIVER_GROUND, FOOTER_GROUND, gate="run")
+    header = channel(elements, DRIVER_SUPPLY, DRIVER_RAIL, gate=HEADER_GATE)
     drivers = {}
     for plate in PLATES:
-        up, down = channel(elements, plate, DRIVER_SUPPLY), channel(elements, plate, DRIVER_GROUND)
+        up, down = channel(elements, plate, DRIVER_RAIL), channel(elements, plate, DRIVER_GROUND)
         drives = {part.nodes[1] for part in up + down}
         if len(drives) != 1:
             raise BenchError(f"the driver of {plate} has gates on {', '.join(sorted(drives))}")
@@ -317,15 +317,16 @@ def resistances(folder, header, elements, vdd, windows):
                             {source: f"d_{name}", drain: f"h_{name}", gate: f"g_{name}"})
             names.append(name)
 
-        # add the plate drivers, each pull-down through its own copy of the footer
+        # add the plate drivers, each pull-up through its own copy of the header with its gate at 2 VIN
         for plate, (up, down, drive) in drivers.items():
             name = f"{plate}u{tag}"
-            groups += probe(name, share * vdd, 0, up, {DRIVER_SUPPLY: f"h_{name}", plate: f"d_{name}",
-                                                       drive: f"g_{name}"})
+            groups += [f"vhg_{name} hg_{name} 0 {2 * share * vdd:.6g}"]
+            groups += probe(name, share * vdd, 0, up + header, {DRIVER_SUPPLY: f"h_{name}", DRIVER_RAIL: f"r_{name}",
+                                                                plate: f"d_{name}", drive: f"g_{name}",
+                                                                HEADER_GATE: f"hg_{name}"})
             names.append(name)
             name = f"{plate}d{tag}"
-            groups += probe(name, 0, share * vdd, down + footer, {DRIVER_GROUND: f"f_{name}", plate: f"d_{name}",
-                                                                  drive: f"g_{name}", "run": f"g_{name}"})
+            groups += probe(name, 0, share * vdd, down, {plate: f"d_{name}", drive: f"g_{name}"})
             names.append(name)
 
     # step every group by 40 mV and read its conductance
