@@ -44,8 +44,10 @@ XCX X XA sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCY Y XB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XNX X Y RUNH VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNY Y X RUNH VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPX HG Y X HG sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPY HG X Y HG sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1/1 um: VIND's edges kick HG through the header's gate, and stronger rectifiers pass that ripple to and from X
+* and Y every cycle, which cost 7 uA at tt against 2 uA here
+XPX HG Y X HG sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPY HG X Y HG sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 1200 um: about 9 ohm at ss_cold with HG at 1.7 V, so that the plates' rising edges, which the final PMOS
 * slews, lose under 30 mV of their swing
