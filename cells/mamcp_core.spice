@@ -13,6 +13,20 @@ XP4 OUT C VIN VIN sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=10 ad=17.4 as=20.8
 XN4 OUT C VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 .ends
 
+* doubler plate driver, three tapered lvt inverters
+.subckt mamcp_core_boost VIN VIND VSS IN OUT
+XP1 A IN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1 A IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* B is low in power-down, so its pull-up sits on the gated rail
+XP2 B A VIND VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XN2 B A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* 128/48 um: 5.4 and 3.2 ns from 5 to 95 % into 10.9 pF against a fixed top plate at ss_cold and 0.9 V
+XP3 OUT B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9
+XN3 OUT B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+.ends
+
 * flying capacitor, 50 pF in twenty-eight 30 um units
 * 28 units hold VOUT at 0.9 V and ss_cold, where low MIM density and the slow clock raise the loss term 3 IL/(f C)
 .subckt mamcp_core_fly TOP BOTTOM
@@ -104,12 +118,16 @@ XF2 N2 B2 mamcp_core_fly
 XF3 N3 B3 mamcp_core_fly
 
 * gate rail VH from its own doubler
-* Six units a side hold VH under the load of the larger boost capacitors at ss_cold.
-* The doubler plates are driven from the slow pump plates, so small inverters keep their shoot-through low.
-XIX BX B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNX BX B2 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIY BY B1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNY BY B1 VSSD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Both plates follow P2. With BY on P1 the two plates sat high together through every phase gap, and the natives
+* returned about 2.6 pC a period to VIN at tt. P2R is the complement of P2 while RUN is high, and low in power-down.
+XRBP RUNB RUN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRBN RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRPA P2M RUNB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPB P2R P2 P2M VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNA P2R P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRNB P2R RUNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDX VIN VIN VSS P2 BX mamcp_core_boost
+XDY VIN VIN VSS P2R BY mamcp_core_boost
 XCX1 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX2 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX3 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
