@@ -87,13 +87,22 @@ XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd
 * charge-transfer switch with its gate kick and keeper
 * FROM to TO with its n-well on TO, and a keeper that ties the gate to TO while KEEP is low
 .subckt mamcp_core_cts FROM TO GATE LINE KEEP
-* 100 um: the kick leaves only about 0.3 V of overdrive at ss_cold
-* The FROM junction is left out here, because the benches model it as the emitter of the substrate PNP
-XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=0 as=15.95 pd=0 ps=116.4
+* 50 um: the boost capacitor then kicks the gate by 0.87 of VH, which leaves about 0.5 V of overdrive at ss_cold
+* and 0.9 V. The FROM junction is left out, because the benches model it as the emitter of the substrate PNP.
+XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=0 as=8.7 pd=0 ps=63.48
 * 14 um: follows a VIN step of TO within two gaps at ss_cold
 XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-* 0.58 pF: with the wiring and keeper drain on the gate, a 0.34 pF kick let the pump collapse at ss_cold and 0.9 V
+* 0.58 pF: the gate and boost capacitor follow TO by VIN every half period, so a larger one costs tracking charge
 XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+.ends
+
+* output switch, whose well sits on the steady VOUT
+.subckt mamcp_core_cts_output FROM TO GATE LINE KEEP
+* 100 um with 1.25 pF: nothing tracks here, so the larger boost capacitor costs only the gate's own charge and
+* kicks by 0.9 of VH
+XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=0 as=15.95 pd=0 ps=116.4
+XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends
 
 .subckt mamcp_core VIN VSS RUN P1 P2 G1 G2 VOUT
@@ -163,7 +172,7 @@ XRQ3 Q3 GL2 VIN VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.5
 XS1 VIN N1 K1 GL2 Q1 mamcp_core_cts
 XS2 N1 N2 K2 GL1 GH1 mamcp_core_cts
 XS3 N2 N3 K3 GL2 Q3 mamcp_core_cts
-XS4 N3 VOUT K4 GL1 N3 mamcp_core_cts
+XS4 N3 VOUT K4 GL1 N3 mamcp_core_cts_output
 
 * input decoupling
 XCV1 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
