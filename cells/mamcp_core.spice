@@ -155,6 +155,12 @@ XPA VH Y X VH sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 p
 XPB VH X Y VH sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCH1 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCH2 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH3 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH4 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH5 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH6 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH7 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH8 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate lines
 XL1 VIN VSS VSSD VH G1 GH1 GL1 mamcp_core_shift
