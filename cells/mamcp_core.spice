@@ -21,8 +21,8 @@ XN4 OUT C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=10 ad=8.7 as=10.44 
 * need its gate below VSS, which a pump of PMOS devices reaches only a threshold short of -VIN.
 .subckt mamcp_core_head VIN VSS RUN P1 P2 HG VIND
 * pump supply RUNH, at VIN only while RUN is high
-XRP RUNB RUN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRN RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP RUNB RUN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRN RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * 1 um length: leaks about 25 nA at ff_hot in power-down and is about 6 kohm at ss_cold
 XHP RUNH RUNB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XHN RUNH RUNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,12 +30,12 @@ XHC RUNH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * pump clocks in phase with P1 and P2, so that both are low in the gaps and in power-down
 * The second stages pull up from RUNH, so neither leaks in power-down.
-XAP1 AB P1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XAN1 AB P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XAP1 AB P1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAN1 AB P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XAP2 XA AB RUNH RUNH sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XAN2 XA AB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBP1 BB P2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBN1 BB P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XBP1 BB P2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBN1 BB P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XBP2 XB BB RUNH RUNH sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XBN2 XB BB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -51,7 +51,21 @@ XPY HG X Y HG sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 
 * 1200 um: about 9 ohm at ss_cold with HG at 1.7 V, so that the plates' rising edges, which the final PMOS
 * slews, lose under 30 mV of their swing
-XH VIN HG VIND VSS sky130_fd_pr__nfet_05v0_nvt w=1200 l=0.9 nf=24 ad=174 as=188.5 pd=1207 ps=1307.5
+XH VIN HG VIND VSS sky130_fd_pr__nfet_05v0_nvt w=1200 l=0.9 nf=60 ad=174 as=179.8 pd=1217.4 ps=1256.5
+.ends
+
+* doubler plate driver, three tapered lvt inverters
+.subckt mamcp_core_boost VIN VIND VSS IN OUT
+XP1 A IN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1 A IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* B is low in power-down, so its pull-up sits on the gated rail
+XP2 B A VIND VIND sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XN2 B A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* About 128/48 um: 5.4 and 3.2 ns from 5 to 95 % into 10.9 pF against a fixed top plate at ss_cold and 0.9 V
+XP3 OUT B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=127.6 l=0.35 nf=11 ad=17.4 as=20.88 pd=133.6 ps=160.3
+XN3 OUT B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=52.64 ps=62.9
 .ends
 
 * flying capacitor, 50 pF in twenty-eight 30 um units
@@ -114,23 +128,32 @@ XNL GL GH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd
 * charge-transfer switch with its gate kick and keeper
 * FROM to TO with its n-well on TO, and a keeper that ties the gate to TO while KEEP is low
 .subckt mamcp_core_cts FROM TO GATE LINE KEEP
-* 100 um: the kick leaves only about 0.3 V of overdrive at ss_cold
-* The FROM junction is left out here, because the benches model it as the emitter of the substrate PNP
-XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=0 as=15.95 pd=0 ps=116.4
+* 50 um: the boost capacitor then kicks the gate by 0.87 of VH, which leaves about 0.5 V of overdrive at ss_cold
+* and 0.9 V. The FROM junction is left out, because the benches model it as the emitter of the substrate PNP.
+XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=0 as=8.7 pd=0 ps=63.48
 * 14 um: follows a VIN step of TO within two gaps at ss_cold
 XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-* 0.58 pF: with the wiring and keeper drain on the gate, a 0.34 pF kick let the pump collapse at ss_cold and 0.9 V
+* 0.58 pF: the gate and boost capacitor follow TO by VIN every half period, so a larger one costs tracking charge
 XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+.ends
+
+* output switch, whose well sits on the steady VOUT
+.subckt mamcp_core_cts_output FROM TO GATE LINE KEEP
+* 100 um with 1.25 pF: nothing tracks here, so the larger boost capacitor costs only the gate's own charge and
+* kicks by 0.9 of VH
+XS FROM GATE TO TO sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=0 as=15.95 pd=0 ps=116.4
+XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends
 
 .subckt mamcp_core VIN VSS RUN P1 P2 G1 G2 VOUT
 
 * driver rail and its decoupling
 XHD VIN VSS RUN P1 P2 HG VIND mamcp_core_head
-XCD1 VIND VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD2 VIND VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD3 VIND VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCD4 VIND VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD1 VSS VIND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD2 VSS VIND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD3 VSS VIND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD4 VSS VIND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * plate drivers
 XD1 VIN VIND VSS P1 B1 mamcp_core_plate
@@ -143,12 +166,16 @@ XF2 N2 B2 mamcp_core_fly
 XF3 N3 B3 mamcp_core_fly
 
 * gate rail VH from its own doubler
-* Six units a side hold VH under the load of the larger boost capacitors at ss_cold.
-* The doubler plates are driven from the slow pump plates, so small inverters keep their shoot-through low.
-XIX BX B2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNX BX B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIY BY B1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNY BY B1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Both plates follow P2. With BY on P1 the two plates sat high together through every phase gap, and the natives
+* returned about 2.6 pC a period to VIN at tt. P2R is the complement of P2 while RUN is high, and low in power-down.
+XRBP RUNB RUN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRBN RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRPA P2M RUNB VIND VIND sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPB P2R P2 P2M VIND sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNA P2R P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRNB P2R RUNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDX VIN VIND VSS P2 BX mamcp_core_boost
+XDY VIN VIND VSS P2R BY mamcp_core_boost
 XCX1 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX2 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX3 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -165,8 +192,14 @@ XNA X Y VIN VSS sky130_fd_pr__nfet_05v0_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 
 XNB Y X VIN VSS sky130_fd_pr__nfet_05v0_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPA VH Y X VH sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPB VH X Y VH sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCH1 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCH2 VH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH1 VSS VH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH2 VSS VH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH3 VSS VH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH4 VSS VH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH5 VSS VH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH6 VSS VH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH7 VSS VH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH8 VSS VH sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate lines
 * The shifters' input stages return to VSS. Their pull-ups stay on VIN, because GB is high in power-down.
@@ -185,11 +218,11 @@ XRQ3 Q3 GL2 VIN VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.5
 XS1 VIN N1 K1 GL2 Q1 mamcp_core_cts
 XS2 N1 N2 K2 GL1 GH1 mamcp_core_cts
 XS3 N2 N3 K3 GL2 Q3 mamcp_core_cts
-XS4 N3 VOUT K4 GL1 N3 mamcp_core_cts
+XS4 N3 VOUT K4 GL1 N3 mamcp_core_cts_output
 
 * input decoupling
-XCV1 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV2 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV3 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV4 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV1 VSS VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV2 VSS VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV3 VSS VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV4 VSS VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends
