@@ -141,11 +141,20 @@ XDQ1 Q1 VSS VSS VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XCQ3 Q3 GH2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XRQ3 Q3 GL2 VIN VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* S4 keeper phase, GH1 hung from VOUT so that it swings from VOUT less most of VH up to VOUT
+* The pair clamps the top of Q4 and R4 to VOUT, so the keeper's drive does not depend on N3. With N3 on the keeper
+* gate, a start with S4 held on left N3 too close to VOUT for the keeper to restore K4, and the pump stayed low.
+* 20 um: 0.94 of the GH1 swing across the keeper gate and wiring at low MIM density
+XCQ4 Q4 GH1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCR4 R4 GL1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XPQ4 Q4 R4 VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR4 R4 Q4 VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * switches
 XS1 VIN N1 K1 GL2 Q1 mamcp_core_cts
 XS2 N1 N2 K2 GL1 GH1 mamcp_core_cts
 XS3 N2 N3 K3 GL2 Q3 mamcp_core_cts
-XS4 N3 VOUT K4 GL1 N3 mamcp_core_cts
+XS4 N3 VOUT K4 GL1 Q4 mamcp_core_cts
 
 * input decoupling
 XCV1 VIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
