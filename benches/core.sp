@@ -1,6 +1,5 @@
 mamcp core on the phase generator
-.param vdd=1.0 iload=100u vout0=3.2 period=35.7n tload=1u
-.param vh0={1.8*vdd}
+.param vdd=1.0 iload=100u period=35.7n tload=0
 .include ../cells/mamcp_phase.spice
 
 * supply through bond wire
@@ -27,20 +26,16 @@ xcore VIN 0 RUN P1 P2 G1 G2 VOUT mamcp_core
 xtop vin clk run vout core_board
 .include substrate.inc
 
-* output capacitor and load, on once the phases and the gate rail run
+* output capacitor and load, attached from the start
 cout vout 0 100p
 vsense vout vload 0
 bload vload 0 i={iload}*min(1, max(v(vload), 0)/0.2)*u(time-{tload})
 
-* Start the stage nodes at their low levels for the preset VOUT, with the losses spread evenly over the switches.
-.ic v(vout)={vout0} v(xtop.xcore.vh)={vh0}
-+ v(xtop.xcore.n1)={vdd+(vout0-vdd)*0.5/3-vdd/2} v(xtop.xcore.n2)={vdd+(vout0-vdd)*1.5/3-vdd/2}
-+ v(xtop.xcore.n3)={vdd+(vout0-vdd)*2.5/3-vdd/2}
-
 .control
 set num_threads=1
-save v(vout) i(vsrc) i(vsense) v(xtop.p1) v(vin) v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.xcore.n3)
-tran 1n 9.5u
+save v(vout) i(vsrc) i(vsense) i(vsub) v(xtop.p1) v(vin) v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.xcore.n3)
+save v(xtop.xcore.vh) v(xtop.xcore.k4) v(xtop.xcore.gh1) v(xtop.xcore.gl1)
+tran 1n 15u
 rusage time
 write core.raw
 .endc

@@ -2,7 +2,7 @@ mamcp model, core at no load on the phase generator
 * The model bench fills in the fields between at signs and runs this deck in its own folder.
 .include @HEADER@
 .include @NETLIST@
-.param period=@PERIOD@ vout0=@VOUT0@ vh0={1.8*vdd}
+.param period=@PERIOD@
 
 * supply through bond wire
 vsrc vsrc 0 {vdd}
@@ -30,16 +30,11 @@ xtop vin clk run vout model_board
 * output capacitor, no load
 cout vout 0 100p
 
-* Start the stage nodes at their low levels for an output near its no-load level.
-.ic v(vout)={vout0} v(xtop.xcore.vh)={vh0}
-+ v(xtop.xcore.n1)={vdd+(vout0-vdd)*0.5/3-vdd/2} v(xtop.xcore.n2)={vdd+(vout0-vdd)*1.5/3-vdd/2}
-+ v(xtop.xcore.n3)={vdd+(vout0-vdd)*2.5/3-vdd/2}
-
 .control
 set num_threads=1
 save v(vout) i(vsrc) v(vin) v(xtop.p1) v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.xcore.n3)
 + v(xtop.xcore.k1) v(xtop.xcore.k2) v(xtop.xcore.k3) v(xtop.xcore.k4)
-tran 1n 7u
+tran 1n 12u
 write noload.raw
 .endc
 .end

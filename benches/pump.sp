@@ -1,19 +1,17 @@
 mamcp pump, steady state
-.param vdd=1.0 iload=100u vref=0.6 vstart=1 tramp=1n tload=2.5u
-.param vout0={5*vdd-1.1-iload*4.9k}
+.param vdd=1.0 iload=100u vref=0.6 vstart=1 tramp=1n tload=0
 .include macro.inc
 
-* wake from power-down, then load once the pump runs
+* wake from power-down with the load attached
+* Nothing is preset, because preset stage nodes hide a low state with S4 held on.
 vpd pd_s 0 pwl(0 {vdd} 50n {vdd} 52n 0)
-* Start VOUT, the stage nodes and VH near their final levels, because VOUT settles slowly at ss_cold.
-.ic v(vout)={vout0} v(xtop.xcore.vh)={1.8*vdd}
-+ v(xtop.xcore.n1)={vdd+(vout0-vdd)*0.5/3-vdd/2} v(xtop.xcore.n2)={vdd+(vout0-vdd)*1.5/3-vdd/2}
-+ v(xtop.xcore.n3)={vdd+(vout0-vdd)*2.5/3-vdd/2}
 
 .control
 set num_threads=1
-save v(vout) i(vsrc) i(vsense) v(xtop.p1) v(vin) v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.xcore.n3)
-tran 1n 10u
+save v(vout) i(vsrc) i(vsense) i(vsub) v(xtop.p1) v(vin) v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.xcore.n3)
+save v(xtop.xcore.vh) v(xtop.xcore.k4) v(xtop.xcore.gh1) v(xtop.xcore.gl1)
+* 20 us: at ss_cold and 0.9 V VOUT moves by less than 5 mV per us only after about 15 us
+tran 1n 20u
 rusage time
 write pump.raw
 .endc

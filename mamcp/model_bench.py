@@ -248,10 +248,9 @@ def node(net):
     return net if net in ("vin", "vout") else f"xtop.xcore.{net}"
 
 
-def no_load(folder, header, netlist, vdd, clock_hz, vout_guess):
+def no_load(folder, header, netlist, vdd, clock_hz):
     """Input current of the phase generator and core at no load, and the switch windows, once settled."""
-    vectors = simulate("noload", folder, header=header, netlist=netlist, root=ROOT,
-                       period=f"{0.5 / clock_hz:.6g}", vout0=f"{vout_guess:.4g}")
+    vectors = simulate("noload", folder, header=header, netlist=netlist, root=ROOT, period=f"{0.5 / clock_hz:.6g}")
     time_ = vectors["time"]
     edges, periods = last_periods(time_, vectors["v(xtop.p1)"], vdd)
     try:
@@ -383,13 +382,13 @@ def main():
                for stage, (plate, gate) in STAGES.items()]
         output = capacitance(caps, "vout", without=("k4",)) + capacitance(caps, "k4", without=("vout",))
         plates = [capacitance(caps, plate, without=(stage,)) for stage, (plate, _) in STAGES.items()]
-        # Start the block runs near the no-load level that the strays leave.
+        # Hold the clock runs' VOUT near the no-load level that the strays leave.
         no_load_guess = vdd * (1 + model.STAGES * np.mean(fly) / (np.mean(fly) + np.mean(top)))
 
         # run the blocks
         clock_hz, static_amps, divider = clock(folder, header, netlist, vdd, no_load_guess)
         low_clock_hz, _, _ = clock(folder, header, netlist, vdd, LOW_SHARE * no_load_guess, LOW_SHARE * vdd)
-        overhead, vout_no_load, windows = no_load(folder, header, netlist, vdd, clock_hz, no_load_guess)
+        overhead, vout_no_load, windows = no_load(folder, header, netlist, vdd, clock_hz)
         ohms = resistances(folder, header, core, vdd, windows)
 
         parameters = model.Parameters(
