@@ -73,6 +73,31 @@ def ripple(time, signal, begin, end):
     return values.max() - values.min()
 
 
+def lowest(time, signal, begin, end):
+    """Lowest value of the signal between begin and end."""
+    _, values = _inside(time, signal, begin, end)
+    return values.min()
+
+
+def largest_where(time, signal, held, begin, end):
+    """Largest value of the signal at the samples between begin and end at which held is true."""
+    time, signal, held = np.asarray(time, float), np.asarray(signal, float), np.asarray(held, bool)
+    if not time.shape == signal.shape == held.shape:
+        raise MeasureError("the signal and its mask need one sample for each time point")
+    if begin < time[0] or end > time[-1] or end <= begin:
+        raise MeasureError(f"the window {begin:.4g} to {end:.4g} s is not inside the run")
+    keep = held & (time >= begin) & (time <= end)
+    if not keep.any():
+        raise MeasureError("the mask holds at no sample of the window")
+    return signal[keep].max()
+
+
+def charge(time, current, begin, end):
+    """Charge carried between begin and end, with its sign."""
+    points, values = _inside(time, current, begin, end)
+    return np.trapezoid(values, points)
+
+
 def negative_charge(time, current, begin, end):
     """Charge carried against the positive direction between begin and end, as a positive number."""
     points, values = _inside(time, current, begin, end)

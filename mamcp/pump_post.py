@@ -10,8 +10,21 @@ from mamcp import measure, rawfile
 
 AVERAGE_SECONDS = 1e-6
 SETTLED_VOLTS = 5e-3
+SETTLED_LINE = 0.1
 SWITCHES = {"s1": ("v(vin)", "v(xtop.xcore.n1)"), "s2": ("v(xtop.xcore.n1)", "v(xtop.xcore.n2)"),
             "s3": ("v(xtop.xcore.n2)", "v(xtop.xcore.n3)"), "s4": ("v(xtop.xcore.n3)", "v(vout)")}
+GATE_RAIL, S4_GATE, S4_LINE, S2_KEEP = "v(xtop.xcore.vh)", "v(xtop.xcore.k4)", "v(xtop.xcore.gl1)", "v(xtop.xcore.gh1)"
+NEEDED = ("time", "v(xtop.p1)", "v(vout)", "i(vsense)", "i(vsrc)", "i(vsub)", GATE_RAIL, S4_GATE, S4_LINE, S2_KEEP)
+
+
+def s4_off(vectors):
+    """True at the samples at which S4 is held off: GL1 within a tenth of VH of VH, and GH1 within a tenth of VH of 0.
+
+    GL1 is GH1 inverted, so it lags GH1 on both edges. GH1 therefore falls while K4 is still kicked, and only the
+    samples at which both lines have settled count.
+    """
+    share = SETTLED_LINE * vectors[GATE_RAIL]
+    return (vectors[S4_LINE] > vectors[GATE_RAIL] - share) & (vectors[S2_KEEP] < share)
 
 
 def switch_current(vectors, switch):
@@ -29,6 +42,8 @@ def switch_current(vectors, switch):
 
 def figures(vectors, vdd, iload):
     """The pump's steady-state figures over the last whole periods of the run."""
+    if absent := [name for name in NEEDED if name not in vectors]:
+        raise measure.MeasureError(f"the raw file has no {', '.join(absent)}")
     time = vectors["time"]
     edges = measure.rising_edges(time, vectors["v(xtop.p1)"], vdd / 2)
     if edges.size < 3:
@@ -48,9 +63,16 @@ def figures(vectors, vdd, iload):
         "ripple_mv": measure.ripple(time, vectors["v(vout)"], begin, end) * 1e3,
         "frequency_mhz": periods / (end - begin) / 1e6,
         "average_periods": periods,
+        "k4_off_mv": measure.largest_where(time, vectors["v(vout)"] - vectors[S4_GATE], s4_off(vectors), begin,
+                                           end) * 1e3,
+        "vh_min_v": measure.lowest(time, vectors[GATE_RAIL], begin, end),
     }
     if iload > 0:
         found["efficiency_pct"] = measure.efficiency(vout, iout, vdd, source)
+        load = measure.charge(time, vectors["i(vsense)"], begin, end)
+        if load <= 0:
+            raise measure.MeasureError(f"the load draws no charge ({load:g} C)")
+        found["substrate_pct"] = 100 * measure.charge(time, vectors["i(vsub)"], begin, end) / load
         charge_per_period = iload * (end - begin) / periods
         if not any(name.startswith("i(@m.xtop.xcore.") for name in vectors):
             print("backward charge not measured: the core in this run has no switch devices by their schematic names")

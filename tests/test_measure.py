@@ -122,7 +122,9 @@ def pump_vectors():
     time = np.linspace(0, 3e-6, 30001)
     phase = (time % 50e-9) < 25e-9
     return {"time": time, "v(xtop.p1)": 1.0 * phase, "v(vout)": 3.0 + 0.02 * phase,
-            "i(vsense)": np.full_like(time, 100e-6), "i(vsrc)": np.full_like(time, -500e-6)}
+            "i(vsense)": np.full_like(time, 100e-6), "i(vsrc)": np.full_like(time, -500e-6),
+            "i(vsub)": np.zeros_like(time), "v(xtop.xcore.vh)": np.full_like(time, 2.0),
+            "v(xtop.xcore.gh1)": 2.0 * phase, "v(xtop.xcore.gl1)": 2.0 * ~phase, "v(xtop.xcore.k4)": np.full_like(time, 3.0)}
 
 
 def test_pump_figures_without_switch_devices_leave_out_the_backward_charge():
@@ -181,3 +183,100 @@ def test_spice_numbers(text, value):
 def test_garbled_spice_number_fails(text):
     with pytest.raises(measure.MeasureError):
         measure.spice_number(text)
+
+
+@pytest.fixture(scope="module")
+def windows_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("windows")
+    print("simulating the pump-window case")
+    subprocess.run(["ngspice", "-b", str(CASES / "pump_windows.sp")], cwd=folder, check=True, capture_output=True)
+    return folder / "pump_windows.raw"
+
+
+@pytest.fixture
+def windows(windows_raw):
+    return rawfile.read(windows_raw)
+
+
+def test_pump_windows_case_averages_22_whole_periods(windows):
+    found = pump_post.figures(windows, 1.0, 100e-6)
+    assert found["average_periods"] == 22
+    assert found["frequency_mhz"] == pytest.approx(1e3 / 45, rel=1e-4)
+    assert found["vout_mean_v"] == pytest.approx(3.0 + 0.02 * 22.5 / 45, abs=2e-4)
+    assert found["iin_ua"] == pytest.approx(500, rel=1e-4)
+    assert found["efficiency_pct"] == pytest.approx(100 * 3.01 * 100e-6 / 500e-6, rel=1e-3)
+
+
+def test_keeper_offset_reads_only_the_off_windows(windows):
+    # S4's gate sits 1.25 V below VOUT while kicked and dips to 150 mV below it once in each off window. Windows that
+    # start at half of GL1's rise would read 574 mV, at GH1's fall 1250 mV, swapped ones 1250 mV, and K4 less VOUT
+    # would read 50 mV.
+    assert pump_post.figures(windows, 1.0, 100e-6)["k4_off_mv"] == pytest.approx(150, abs=1)
+
+
+def test_off_windows_lie_between_the_kicks(windows):
+    held = pump_post.s4_off(windows)
+    phase = windows["time"] % 45e-9
+    assert not held[(phase > 5.1e-9) & (phase < 20.85e-9)].any()
+    assert held[(phase > 20.95e-9) & (phase < 45e-9)].all()
+
+
+def test_lowest_gate_rail_is_the_dip_inside_the_averaging_window(windows):
+    # The 1.70 V dip at 500 ns lies before the window, the 1.85 V one at 1500 ns inside it.
+    assert pump_post.figures(windows, 1.0, 100e-6)["vh_min_v"] == pytest.approx(1.85, abs=1e-3)
+
+
+def test_substrate_charge_is_a_share_of_the_load_charge(windows):
+    # 0.3 pC a period against 100 uA for 45 ns
+    assert pump_post.figures(windows, 1.0, 100e-6)["substrate_pct"] == pytest.approx(100 * 0.3 / 4.5, rel=2e-3)
+
+
+def test_substrate_share_is_left_out_at_no_load(windows):
+    found = pump_post.figures(windows, 1.0, 0)
+    assert "substrate_pct" not in found and "efficiency_pct" not in found
+    assert found["k4_off_mv"] == pytest.approx(150, abs=1)
+
+
+@pytest.mark.parametrize("name", ["v(xtop.xcore.k4)", "v(xtop.xcore.vh)", "v(xtop.xcore.gl1)", "v(xtop.xcore.gh1)",
+                                  "i(vsub)"])
+def test_pump_figures_need_the_keeper_rail_and_substrate_vectors(windows, name):
+    del windows[name]
+    with pytest.raises(measure.MeasureError, match="raw file has no"):
+        pump_post.figures(windows, 1.0, 100e-6)
+
+
+def test_keeper_offset_fails_when_s4_is_never_held_off(windows):
+    windows["v(xtop.xcore.gl1)"] = np.zeros_like(windows["time"])
+    with pytest.raises(measure.MeasureError, match="mask holds at no sample"):
+        pump_post.figures(windows, 1.0, 100e-6)
+
+
+def test_pump_post_reads_the_case_and_fails_on_a_cut_one(windows_raw, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(windows_raw.parent))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    monkeypatch.setenv("SIGNOFF_ILOAD", "100u")
+    assert pump_post.main([windows_raw.name]) == 0
+    assert "k4_off_mv = 150" in capsys.readouterr().out
+    data = windows_raw.read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[: len(data) // 2])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pump_post.main(["cut.raw"]) == 1
+    assert pump_post.main(["absent.raw"]) == 1
+
+
+def test_lowest_and_masked_largest_on_a_ramp():
+    time = np.linspace(0, 1e-6, 101)
+    ramp = 2.0 - time * 1e6
+    assert measure.lowest(time, ramp, 0.2e-6, 0.7e-6) == pytest.approx(1.3)
+    held = time < 0.5e-6
+    assert measure.largest_where(time, -ramp, held, 0.1e-6, 0.9e-6) == pytest.approx(-1.51)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_where(time, ramp, held[:-1], 0.1e-6, 0.9e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest(time, ramp, 0.5e-6, 1.5e-6)
+
+
+def test_charge_keeps_its_sign():
+    time = np.linspace(0, 4e-9, 401)
+    current = np.where(time < 1e-9, -2e-3, 1e-3)
+    assert measure.charge(time, current, 0, 4e-9) == pytest.approx(-2e-12 + 3e-12, abs=2e-14)
