@@ -29,8 +29,10 @@ dwell_n1 0 xtop.xcore.n1 sky130_fd_pr__model__parasitic__diode_ps2nw area=209.17
 dwell_n2 0 xtop.xcore.n2 sky130_fd_pr__model__parasitic__diode_ps2nw area=209.17 pj=44.92
 * N3: 235.9 um2 and 65.6 um drawn, less the PNP's well
 dwell_n3 0 xtop.xcore.n3 sky130_fd_pr__model__parasitic__diode_ps2nw area=209.17 pj=44.92
-* VOUT: 235.9 um2 and 65.6 um drawn, less the PNP's well
-dwell_vout 0 vout sky130_fd_pr__model__parasitic__diode_ps2nw area=209.17 pj=44.92
+* VOUT: 359.8 um2 and 106.9 um drawn, less the PNP's well
+dwell_vout 0 vout sky130_fd_pr__model__parasitic__diode_ps2nw area=333.06 pj=86.22
 * VH: 313.2 um2 and 270.0 um drawn
 dwell_vh 0 xtop.xcore.vh sky130_fd_pr__model__parasitic__diode_ps2nw area=313.23 pj=269.96
+* HG: 18.9 um2 and 24.6 um drawn
+dwell_hg 0 xtop.xcore.hg sky130_fd_pr__model__parasitic__diode_ps2nw area=18.88 pj=24.60
 * well junctions, end

@@ -170,8 +170,8 @@ XF3 N3 B3 mamcp_core_fly
 * returned about 2.6 pC a period to VIN at tt. P2R is the complement of P2 while RUN is high, and low in power-down.
 XRBP RUNB RUN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XRBN RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRPA P2M RUNB VIND VIND sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRPB P2R P2 P2M VIND sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPA P2M RUNB VIND VIND sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRPB P2R P2 P2M VIND sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRNA P2R P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XRNB P2R RUNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XDX VIN VIND VSS P2 BX mamcp_core_boost

@@ -96,7 +96,9 @@ proc core_caps::draw_fly {{units 22} {columns 4} {cell mamcp_core_fly}} {
     close_cell $cell $previous
 }
 
-proc core_caps::draw_decap {{cell mamcp_core_decap}} {
+# Draw the rail capacitors, one row of four units a rail, every top plate on VSS
+# Each row's bottom plate is its rail and leaves on the left edge, so the columns of top plates join on VSS alone.
+proc core_caps::draw_decap {{rails {VIND VIN VH VH}} {cell mamcp_core_decap}} {
     variable pitch_x
     variable pitch_y
     variable bus_height
@@ -104,37 +106,42 @@ proc core_caps::draw_decap {{cell mamcp_core_decap}} {
     variable unit_width
     variable m3_half_height
     variable plate_half_height
+    variable decap_exits
     set previous [cellname list self]
     open_cell $cell
 
     set columns 4
+    set rows [llength $rails]
     set width [expr {($columns - 1) * $pitch_x + $unit_width}]
     set row_base [expr {$bus_height + $bus_gap}]
     set unit_height [expr {2 * $m3_half_height}]
     set plate_inset [expr {$m3_half_height - $plate_half_height}]
-    set top_row [expr {$row_base + $pitch_y}]
-    set top_edge [expr {$top_row + $unit_height + $bus_gap + $bus_height}]
 
-    # Place VSSD units on the lower row and VSS units on the upper row
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$column * $pitch_x}]
-        mim_unit XCD[expr {$column + 1}] $x $row_base
-        mim_unit XCV[expr {$column + 1}] $x $top_row
-
-        # Join each column's VIN plates down to the bus
-        lassign [plate_span $x] plate_x0 plate_x1
-        rect metal4 $plate_x0 [expr {$bus_height - 0.5}] $plate_x1 \
-            [expr {$top_row + $plate_inset + 0.5}]
+    # Place the units row by row, and join each row's bottom plates
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$row_base + $row * $pitch_y}]
+        for {set column 0} {$column < $columns} {incr column} {
+            mim_unit XC[lindex $rails $row]$row$column [expr {$column * $pitch_x}] $y
+        }
+        rect metal3 0 $y $width [expr {$y + $unit_height}]
     }
 
-    # Join the bottom plates of each row into its supply
-    rect metal3 0 0 $width [expr {$row_base + $unit_height}]
-    rect metal3 0 $top_row $width $top_edge
+    # Join each column's top plates down to the VSS bus
+    set top_row [expr {$row_base + ($rows - 1) * $pitch_y}]
+    for {set column 0} {$column < $columns} {incr column} {
+        lassign [plate_span [expr {$column * $pitch_x}]] plate_x0 plate_x1
+        rect metal4 $plate_x0 [expr {$bus_height - 0.5}] $plate_x1 [expr {$top_row + $plate_inset + 0.5}]
+    }
     rect metal4 0 0 $width $bus_height
 
-    pin VIN metal4 0 0 $width $bus_height
-    pin VSSD metal3 0 0 $width $bus_height
-    pin VSS metal3 0 [expr {$top_edge - $bus_height}] $width $top_edge
+    # Label the pins, each rail at its row's left end
+    set decap_exits {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$row_base + $row * $pitch_y + 2.0}]
+        pin [lindex $rails $row] metal3 0 $y 4 [expr {$y + 4}]
+        lappend decap_exits [lindex $rails $row] $y
+    }
+    pin VSS metal4 0 0 $width $bus_height
 
     close_cell $cell $previous
 }
@@ -157,10 +164,10 @@ namespace eval core_caps {
     # gate pad half width and bottom edge, guard-ring metal1 inner edge and half length
     variable outline
     array set outline {
-        p8  {0.205 0.435 4.0 0.155 4.205 0.775 4.805}
         p16 {0.205 0.435 8.0 0.155 8.205 0.775 8.805}
-        n2  {0.105 0.335 1.0 0.145 1.16 0.675 1.76}
         nv16 {0.48 0.71 8.0 0.43 8.16 1.15 8.94}
+        nv4 {0.48 0.71 2.0 0.43 2.16 1.15 2.94}
+        p1  {0.53 0.76 0.5 0.48 0.705 1.1 1.305}
     }
 
     # Doubler floor plan in um
@@ -170,7 +177,6 @@ namespace eval core_caps {
     variable field_base 57.0
     variable pump_rows 3
     variable bus_vin {7 11}
-    variable bus_vssd {12 16}
     variable bus_vh {17 21}
     variable track_plate {5 6}
     variable track_own {43 45}
@@ -265,7 +271,7 @@ proc core_caps::gate_exit {side kind x y end target_y0 target_y1 offset {via2 1}
     }
 }
 
-# Draw one half of the doubler, the left half with X, BX and B2
+# Draw one half of the doubler, the left half with X and BX
 proc core_caps::doubler_half {side} {
     variable doubler_width
     variable device_y
@@ -273,7 +279,6 @@ proc core_caps::doubler_half {side} {
     variable field_base
     variable pump_rows
     variable bus_vin
-    variable bus_vssd
     variable bus_vh
     variable track_plate
     variable track_own
@@ -285,23 +290,20 @@ proc core_caps::doubler_half {side} {
     variable plate_right
 
     if {$side eq "left"} {
-        lassign {X BX CX XIX XNX XNA XPA} node plate cap inverter_p inverter_n native pull_up
+        lassign {X BX CX XNA XPA} node plate cap native pull_up
         set flip 0
     } else {
-        lassign {Y BY CY XIY XNY XNB XPB} node plate cap inverter_p inverter_n native pull_up
+        lassign {Y BY CY XNB XPB} node plate cap native pull_up
         set flip 1
     }
 
-    # Place the devices, the inverter on the outside and the pull-up nearest the axis
+    # Place the cross-coupled pair, the pull-up nearest the axis
     set y $device_y
-    mos $inverter_p sky130_fd_pr__pfet_01v8_lvt [half_x $side 6] $y w 8 l 0.35
-    mos $inverter_n sky130_fd_pr__nfet_01v8_lvt [half_x $side 12] $y w 2 l 0.15
     mos $native sky130_fd_pr__nfet_05v0_nvt [half_x $side 24] $y w 16 l 0.9
     mos $pull_up sky130_fd_pr__pfet_01v8_lvt [half_x $side 40] $y w 16 l 0.35
 
     # Give each node its own track, so the two crossings stack rather than mirror
     lassign $bus_vin vin0 vin1
-    lassign $bus_vssd vssd0 vssd1
     lassign $bus_vh vh0 vh1
     lassign $track_plate plate0 plate1
     if {$side eq "left"} {
@@ -312,33 +314,18 @@ proc core_caps::doubler_half {side} {
         lassign $track_own other0 other1
     }
 
-    # Wire the plate inverter
-    stripe_exit $side p8 6 $y outer $vin0 $vin1
-    ring_exit $side p8 6 $y inner $vin0 $vin1 via2
-    stripe_exit $side p8 6 $y inner 41 43
-    gate_exit $side p8 6 $y bottom $plate0 $plate1 0 0
-    stripe_exit $side n2 12 $y outer 41 43
-    stripe_exit $side n2 12 $y inner $vssd0 $vssd1
-    gate_exit $side n2 12 $y bottom $plate0 $plate1 0 0
-    ring_exit $side n2 12 $y inner [expr {$ring_top - 2}] $ring_top via1
-    half_rect $side metal2 0 $plate0 12.3 $plate1
-
     # Wire the cross-coupled pair
     stripe_exit $side nv16 24 $y outer $vin0 $vin1
     stripe_exit $side nv16 24 $y inner $own0 $own1
     gate_exit $side nv16 24 $y top $other0 $other1 0
-    ring_exit $side nv16 24 $y outer [expr {$ring_top - 2}] $ring_top via1
+    ring_exit $side nv16 24 $y outer [expr {$ring_top - 1}] $ring_top via1
     stripe_exit $side p16 40 $y outer $own0 $own1
     stripe_exit $side p16 40 $y inner $vh0 $vh1
     gate_exit $side p16 40 $y top $other0 $other1 0.7
     ring_exit $side p16 40 $y outer $vh0 $vh1 via2
     half_rect $side metal3 17 $own0 [expr {$doubler_width - 22.86}] $own1
 
-    # Place the reservoir half in the inner slot of the bottom row
-    set inner_x [unit_x $side $pitch_x]
-    mim_unit XCH[expr {$flip + 1}] $inner_x $field_base $flip
-
-    # Place the pump capacitor block above it and bridge every top plate upward
+    # Place the pump capacitor block above the empty bottom row and bridge every top plate upward
     set block_base [expr {$field_base + $pitch_y}]
     set top_row [expr {$block_base + ($pump_rows - 1) * $pitch_y}]
     set index 0
@@ -354,7 +341,6 @@ proc core_caps::doubler_half {side} {
 
     # Collect the top row's bridges
     set outer0 $plate_left
-    set inner0 [expr {$pitch_x + $plate_left}]
     set inner1 [expr {$pitch_x + $plate_right}]
     half_rect $side metal4 $outer0 [expr {$top_row + $pitch_y - 1.1}] $inner1 [expr {$top_row + $pitch_y + 1.9}]
 
@@ -362,29 +348,15 @@ proc core_caps::doubler_half {side} {
     half_rect $side metal4 18 $own0 23 [expr {$block_base + 0.895}]
     half_rect $side via3 18.2 [expr {$own0 + 0.2}] 22.8 [expr {$own1 - 0.2}]
 
-    # Join the bottom plates and bring them down the same slot to the inverter
+    # Join the bottom plates and bring them down the same slot to the plate pin on the outer edge
     set inner_right [expr {$pitch_x + $unit_width}]
-    set top0 [expr {$field_base + 30.4}]
     half_rect $side metal3 0 $block_base $inner_right [expr {$top_row + 30.4}]
     half_rect $side metal3 0 $field_base $unit_width $block_base
     half_rect $side metal3 4 41 14 [expr {$field_base + 0.5}]
-
-    # Tie the reservoir bottom plate to the substrate ring
-    half_rect $side metal3 $pitch_x $field_base $inner_right $top0
-    half_rect $side metal3 40 [expr {$ring_top - 2}] 58 [expr {$field_base + 0.5}]
-    half_rect $side metal2 40 [expr {$ring_top - 2}] 58 $ring_top
-    half_rect $side via2 40.2 [expr {$ring_top - 1.8}] 57.8 [expr {$ring_top - 0.2}]
-    half_rect $side via1 40.2 [expr {$ring_top - 1.8}] 57.8 [expr {$ring_top - 0.2}]
-
-    # Bring the reservoir top plate down the axis to the VH bus
-    set axis [expr {$doubler_width / 2}]
-    half_rect $side metal4 $inner0 [expr {$field_base - 1}] $inner1 [expr {$field_base + 0.9}]
-    half_rect $side metal4 $inner0 [expr {$field_base - 4}] $axis [expr {$field_base - 0.5}]
-    half_rect $side metal4 [expr {$axis - 3}] $vh0 $axis [expr {$field_base - 0.5}]
-    half_rect $side via3 [expr {$axis - 2.8}] [expr {$vh0 + 0.2}] $axis [expr {$vh1 - 0.2}]
+    half_rect $side metal3 0 41 14 45
 
     # Label the inner nets
-    box [format %.3fum [half_x $side 9]] 45um [format %.3fum [half_x $side 9]] 45um
+    box [format %.3fum [half_x $side 9]] 43um [format %.3fum [half_x $side 9]] 43um
     label $plate FreeSans 1um 0 0 0 c metal3
     box [format %.3fum [half_x $side 20.5]] 50um [format %.3fum [half_x $side 20.5]] 50um
     label $node FreeSans 1um 0 0 0 c metal4
@@ -437,12 +409,7 @@ proc core_caps::draw_doubler {{cell mamcp_core_doubler}} {
     variable doubler_width
     variable ring_top
     variable bus_vin
-    variable bus_vssd
     variable bus_vh
-    variable track_plate
-    variable field_base
-    variable pitch_x
-    variable unit_width
     set previous [cellname list self]
     open_cell $cell
     set width $doubler_width
@@ -451,10 +418,6 @@ proc core_caps::draw_doubler {{cell mamcp_core_doubler}} {
     doubler_half left
     doubler_half right
 
-    # Join the reservoir bottom plates across the axis
-    set inner_right [expr {$pitch_x + $unit_width}]
-    rect metal3 $inner_right $field_base [expr {$width - $inner_right}] [expr {$field_base + 30.4}]
-
     # Ring the devices with substrate ties and double its bottom side on metal2
     substrate_ring 0 0 $width $ring_top 1.0
     rect metal1 0 0 $width 4
@@ -462,17 +425,15 @@ proc core_caps::draw_doubler {{cell mamcp_core_doubler}} {
     rect via1 0.3 0.3 [expr {$width - 0.3}] 3.7
 
     # Run the supply buses across the cell
-    foreach bus [list $bus_vin $bus_vssd $bus_vh] {
+    foreach bus [list $bus_vin $bus_vh] {
         rect metal3 0 [lindex $bus 0] $width [lindex $bus 1]
     }
 
     # Label the pins
-    lassign $track_plate plate0 plate1
     pin VIN metal3 0 [lindex $bus_vin 0] $width [lindex $bus_vin 1]
     pin VSS metal2 0 0 $width 4
-    pin VSSD metal3 0 [lindex $bus_vssd 0] $width [lindex $bus_vssd 1]
-    pin B1 metal2 [expr {$width - 2}] $plate0 $width $plate1
-    pin B2 metal2 0 $plate0 2 $plate1
+    pin BX metal3 0 41 2 45
+    pin BY metal3 [expr {$width - 2}] 41 $width 45
     pin VH metal3 0 [lindex $bus_vh 0] $width [lindex $bus_vh 1]
     close_cell $cell $previous
 }

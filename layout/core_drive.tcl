@@ -271,8 +271,11 @@ proc core_drive::finish {cell previous} {
     if {$previous ne "" && $previous ne $cell} {load $previous}
 }
 
-# Draw the plate driver, four tapered inverters
-proc core_drive::plate {{cell mamcp_core_plate}} {
+# Draw a chain of tapered inverters, each stage {PMOS width, NMOS width, fingers, pull-up rail, PMOS length,
+# NMOS fingers}, widths per finger
+# The pull-ups of stages whose output is low in power-down sit on VIND, the others on VIN, and every pull-down
+# returns to VSS.
+proc core_drive::driver {cell stage_list} {
     set previous [cellname list self]
     pushbox
     open_cell $cell
@@ -284,14 +287,17 @@ proc core_drive::plate {{cell mamcp_core_plate}} {
     set x 3.0
     set stages {}
     set index 1
-    foreach {pw nw nf} {8 4 1 10 5 2 12 6 4 12 6 10} {
-        set p [device XP$index pfet_01v8_lvt $pw 0.35 $nf viagt 100]
-        set n [device XN$index nfet_01v8_lvt $nw 0.15 $nf viagb 100]
+    foreach stage $stage_list {
+        lassign $stage pw nw nf rail pl nnf
+        if {$pl eq ""} {set pl 0.35}
+        if {$nnf eq ""} {set nnf $nf}
+        set p [device XP$index pfet_01v8_lvt $pw $pl $nf viagt 100]
+        set n [device XN$index nfet_01v8_lvt $nw 0.15 $nnf viagb 100]
         set span [expr {max([width $p], [width $n])}]
         set centre [expr {$x + $span / 2.0}]
         set p [place $p $centre $ptop top]
         set n [place $n $centre $nbottom bottom]
-        lappend stages [list $p $n [expr {$x - $gap / 2.0}]]
+        lappend stages [list $p $n [expr {$x - $gap / 2.0}] $rail]
         set x [expr {$x + $span + $gap}]
         incr index
     }
@@ -311,8 +317,9 @@ proc core_drive::plate {{cell mamcp_core_plate}} {
 
     # Wire each stage
     set count [llength $stages]
+    set pull_ups {}
     for {set k 0} {$k < $count} {incr k} {
-        lassign [lindex $stages $k] p n riser
+        lassign [lindex $stages $k] p n riser rail
         set left [expr {min([strip_first $p], [strip_first $n]) - 0.2}]
         set far [expr {max([strip_last $p], [strip_last $n]) + 0.2}]
         set ncy [dict get $n cy]
@@ -327,15 +334,16 @@ proc core_drive::plate {{cell mamcp_core_plate}} {
         gate_bar $n bottom $riser
         pad_bar $p top
 
-        # Collect the sources on the VSSD and VIN bands
+        # Take the NMOS sources down into the VSS band and the PMOS sources up to their rail
         set nlow [strip_low $n]
         set phigh [strip_high $p]
         strip_vias $n 0 [expr {$nlow + 0.05}] [expr {$ncy - 0.25}]
-        rect metal2 $left $nlow $far [expr {$ncy - 0.15}]
+        rect metal2 $left 3.9 $far [expr {$ncy - 0.15}]
         strip_vias $p 0 [expr {$pcy + 0.25}] [expr {$phigh - 0.05}]
         set pguard [guard_row $p top]
         rect metal2 $left [expr {$pcy + 0.15}] $far [expr {$pguard + 0.2}]
         guard_vias $p top
+        lappend pull_ups [list $left [expr {$pcy + 0.15}] $far [expr {$pguard + 0.2}] $rail]
 
         # Join the drains into the stage output
         strip_vias $n 1 [expr {$ncy + 0.25}] [expr {[strip_high $n] - 0.05}]
@@ -346,11 +354,10 @@ proc core_drive::plate {{cell mamcp_core_plate}} {
             rect metal2 $far $link_low [expr {$next + 0.2}] $link_high
             rect via1 [expr {$next - 0.13}] [expr {$link_low + 0.1}] [expr {$next + 0.13}] [expr {$link_high - 0.1}]
         } else {
-            set out [list $left [expr {$ncy + 0.15}] $far [expr {$pcy - 0.15}]]
+            set out [list $left [expr {$ncy + 0.15}] $far [expr {min($pcy - 0.15, 24.0)}]]
         }
 
         guard_tie $n
-        lappend bands [list $left $nlow $far [expr {$ncy - 0.15}]] [list $left [expr {$pcy + 0.15}] $far [expr {$pguard + 0.2}]]
     }
 
     # Draw the substrate ring with its wide bottom band
@@ -359,15 +366,15 @@ proc core_drive::plate {{cell mamcp_core_plate}} {
     rect metal2 0 0 $right 4.0
     rect via1 0.2 0.2 [expr {$right - 0.2}] 3.8
 
-    # Drop the source bands onto the metal3 rails
-    set vssd [list 0 4.2 $right 8.4]
-    set vin [list 0 24.4 $right 29.0]
-    foreach band $bands {
-        lassign $band x1 y1 x2 y2
-        foreach rail [list $vssd $vin] {
-            lassign $rail a b c d
-            via2_area $x1 [expr {max($y1, $b)}] $x2 [expr {min($y2, $d)}]
-        }
+    # Drop each pull-up band onto its metal3 rail
+    set rails(VIND) [list 0 24.4 $right 26.4]
+    set rails(VIN) [list 0 26.8 $right 29.0]
+    set used {}
+    foreach band $pull_ups {
+        lassign $band x1 y1 x2 y2 rail
+        lassign $rails($rail) a b c d
+        via2_area $x1 [expr {max($y1, $b)}] $x2 [expr {min($y2, $d)}]
+        lappend used $rail
     }
 
     # Bring the input onto the first riser
@@ -379,49 +386,122 @@ proc core_drive::plate {{cell mamcp_core_plate}} {
     via2_area $x1 $y1 $x2 $y2
 
     # Label the pins
-    pin VIN metal3 {*}$vin
+    variable pins
+    foreach rail [lsort -unique $used] {
+        pin $rail metal3 {*}$rails($rail)
+        set pins($cell,$rail) $rails($rail)
+    }
     pin VSS metal2 0 0 $right 4.0
-    pin VSSD metal3 {*}$vssd
     pin IN metal2 0 $link_low [expr {$riser + 0.2}] $link_high
     pin OUT metal3 $x1 $y1 $right $y2
+    set pins($cell,IN) [list 0 $link_low [expr {$riser + 0.2}] $link_high]
+    set pins($cell,OUT) [list $x1 $y1 $right $y2]
 
     finish $cell $previous
     return [list 0 0 [grid $right] [grid $top]]
 }
 
-# Draw the footer, one wide NMOS from VSSD to VSS
-proc core_drive::foot {{cell mamcp_core_foot}} {
+# Draw the plate driver, four tapered inverters
+proc core_drive::plate {{cell mamcp_core_plate}} {
+    return [driver $cell {{8 4 1 VIN} {10 5 2 VIND} {12 6 4 VIN} {12 6 10 VIND}}]
+}
+
+# Draw P2R, the complement of P2 while RUN is high: RUNB, then a NOR of P2 and RUNB
+proc core_drive::p2r {{cell mamcp_core_p2r}} {
     set previous [cellname list self]
     pushbox
     open_cell $cell
 
-    # Place the footer device
-    set n [device XFT nfet_01v8 10 0.15 24 viagb 100]
-    set n [place $n [expr {3.0 + [width $n] / 2.0}] 5.0 bottom]
-    set right [expr {[dict get $n x2] + 2.0}]
-    set top [expr {[dict get $n y2] + 2.0}]
-    set riser 1.5
-    set left [expr {[strip_first $n] - 0.2}]
-    set far [expr {[strip_last $n] + 0.2}]
-    set cy [dict get $n cy]
+    # Place three columns, PMOS tops and NMOS bottoms aligned
+    set x 3.0
+    set gap 3.0
+    set columns {}
+    foreach {pname pw nname} {XRBP 1.5 XRBN XRPA 6 XRNB XRPB 6 XRNA} {
+        set p [device $pname pfet_01v8_lvt $pw 0.35 1 viagt 100]
+        set n [device $nname nfet_01v8_lvt 1.5 0.15 1 viagb 100]
+        set span [expr {max([width $p], [width $n])}]
+        set centre [expr {$x + $span / 2.0}]
+        lappend columns [list [place $p $centre 29.0 top] [place $n $centre 5.0 bottom] [expr {$x - $gap / 2.0}]]
+        set x [expr {$x + $span + $gap}]
+    }
+    set out_x [expr {$x - $gap + 0.5}]
+    set right [expr {$out_x + 2.5}]
+    set top 31.0
 
-    # Run the gate riser and bars
-    lassign [pad_row $n bottom] riser_low
-    lassign [pad_row $n top] _ riser_high
-    rect metal1 [expr {$riser - 0.2}] $riser_low [expr {$riser + 0.2}] $riser_high
-    gate_bar $n top $riser
-    gate_bar $n bottom $riser
+    # Find the link band between the rows
+    set low 0
+    set high 1e9
+    foreach column $columns {
+        lassign $column p n
+        set low [expr {max($low, [dict get $n y2])}]
+        set high [expr {min($high, [dict get $p y1])}]
+    }
+    set link_low [expr {$low + 0.3}]
+    set link_high [expr {$high - 0.3}]
 
-    # Take the sources down into the VSS band
-    strip_vias $n 0 [expr {[strip_low $n] + 0.05}] [expr {$cy - 0.25}]
-    rect metal2 $left 0 $far [expr {$cy - 0.15}]
-    guard_tie $n
+    # Run each column's gate riser and take its NMOS source to VSS
+    foreach column $columns {
+        lassign $column p n riser
+        lassign [pad_row $n bottom] riser_low
+        lassign [pad_row $p bottom] _ riser_high
+        rect metal1 [expr {$riser - 0.2}] $riser_low [expr {$riser + 0.2}] $riser_high
+        gate_bar $p bottom $riser
+        gate_bar $n top $riser
+        gate_bar $n bottom $riser
+        pad_bar $p top
+        set ncy [dict get $n cy]
+        strip_vias $n 0 [expr {[strip_low $n] + 0.05}] [expr {$ncy - 0.25}]
+        rect metal2 [expr {min([strip_first $p], [strip_first $n]) - 0.2}] 3.9 \
+            [expr {max([strip_last $p], [strip_last $n]) + 0.2}] [expr {$ncy - 0.15}]
+        guard_tie $n
+    }
+    lassign $columns c0 c1 c2
+    lassign $c0 p0 n0 r0
+    lassign $c1 p1 n1 r1
+    lassign $c2 p2 n2 r2
 
-    # Take the drains up to the VSSD strap
-    set high [strip_high $n]
-    strip_vias $n 1 [expr {$cy + 0.25}] [expr {$high - 0.05}]
-    rect metal2 $left [expr {$cy + 0.15}] $far $high
-    via2_area $left [expr {$cy + 0.15}] $far $high
+    # Draw the RUNB inverter, its output onto the NOR's first riser
+    set left [expr {min([strip_first $p0], [strip_first $n0]) - 0.2}]
+    set far [expr {max([strip_last $p0], [strip_last $n0]) + 0.2}]
+    set pcy [dict get $p0 cy]
+    strip_vias $p0 0 [expr {$pcy + 0.25}] [expr {[strip_high $p0] - 0.05}]
+    rect metal2 $left [expr {$pcy + 0.15}] $far [expr {[guard_row $p0 top] + 0.2}]
+    guard_vias $p0 top
+    set vin_band [list $left [expr {$pcy + 0.15}] $far [expr {[guard_row $p0 top] + 0.2}]]
+    strip_vias $n0 1 [expr {[dict get $n0 cy] + 0.25}] [expr {[strip_high $n0] - 0.05}]
+    strip_vias $p0 1 [expr {[strip_low $p0] + 0.05}] [expr {$pcy - 0.25}]
+    rect metal2 $left [expr {[dict get $n0 cy] + 0.15}] $far [expr {$pcy - 0.15}]
+    rect metal2 $far $link_low [expr {$r1 + 0.2}] $link_high
+    rect via1 [expr {$r1 - 0.13}] [expr {$link_low + 0.1}] [expr {$r1 + 0.13}] [expr {$link_high - 0.1}]
+
+    # Draw the NOR pull-up, VIND through XRPA then XRPB, with P2M on the inner bands
+    set left1 [expr {min([strip_first $p1], [strip_first $n1]) - 0.2}]
+    set far1 [expr {max([strip_last $p1], [strip_last $n1]) + 0.2}]
+    set far2 [expr {max([strip_last $p2], [strip_last $n2]) + 0.2}]
+    set pcy1 [dict get $p1 cy]
+    strip_vias $p1 0 [expr {$pcy1 + 0.25}] [expr {[strip_high $p1] - 0.05}]
+    rect metal2 $left1 [expr {$pcy1 + 0.15}] $far1 [expr {[guard_row $p1 top] + 0.2}]
+    guard_vias $p1 top
+    set vind_band [list $left1 [expr {$pcy1 + 0.15}] $far1 [expr {[guard_row $p1 top] + 0.2}]]
+    set plow [expr {min([strip_low $p1], [strip_low $p2])}]
+    strip_vias $p1 1 [expr {[strip_low $p1] + 0.05}] [expr {$pcy1 - 0.25}]
+    strip_vias $p2 1 [expr {[strip_low $p2] + 0.05}] [expr {[dict get $p2 cy] - 0.25}]
+    rect metal2 $left1 [expr {$plow - 0.1}] $far2 [expr {min($pcy1, [dict get $p2 cy]) - 0.15}]
+
+    # Tie XRPB's well to XRPA's across the top guard rows, above the risers
+    set guard [guard_row $p1 top]
+    rect metal1 [expr {[dict get $p1 cx] + [dict get $p1 gx] - 0.5}] [expr {$guard - 0.13}] \
+        [expr {[dict get $p2 cx] - [dict get $p2 gx] + 0.5}] [expr {$guard + 0.13}]
+
+    # Join P2R: XRPB's outer band and both NOR pull-downs, up the right edge
+    set pcy2 [dict get $p2 cy]
+    strip_vias $p2 0 [expr {$pcy2 + 0.25}] [expr {[strip_high $p2] - 0.05}]
+    rect metal2 [expr {min([strip_first $p2], [strip_first $n2]) - 0.2}] [expr {$pcy2 + 0.15}] [expr {$out_x + 0.6}] [expr {[strip_high $p2] + 0.1}]
+    set nhigh [expr {max([strip_high $n1], [strip_high $n2])}]
+    strip_vias $n1 1 [expr {[dict get $n1 cy] + 0.25}] [expr {[strip_high $n1] - 0.05}]
+    strip_vias $n2 1 [expr {[dict get $n2 cy] + 0.25}] [expr {[strip_high $n2] - 0.05}]
+    rect metal2 $left1 [expr {[dict get $n1 cy] + 0.15}] [expr {$out_x + 0.6}] [expr {$nhigh + 0.1}]
+    rect metal2 $out_x [expr {[dict get $n1 cy] + 0.15}] [expr {$out_x + 0.6}] [expr {[strip_high $p2] + 0.1}]
 
     # Draw the substrate ring with its wide bottom band
     tap_ring 0 0 $right $top
@@ -429,15 +509,40 @@ proc core_drive::foot {{cell mamcp_core_foot}} {
     rect metal2 0 0 $right 4.0
     rect via1 0.2 0.2 [expr {$right - 0.2}] 3.8
 
-    # Bring the gate input onto the riser
-    set run_low [expr {$cy - 0.5}]
-    set run_high [expr {$cy + 0.5}]
-    rect via1 [expr {$riser - 0.13}] [expr {$run_low + 0.1}] [expr {$riser + 0.13}] [expr {$run_high - 0.1}]
+    # Drop the pull-up sources onto their rails, which end before the output column
+    set rail_right [expr {$far1 + 0.5}]
+    rect metal3 0 26.8 $rail_right 29.0
+    rect metal3 0 24.4 $rail_right 26.4
+    lassign $vin_band x1 y1 x2 y2
+    via2_area $x1 [expr {max($y1, 26.8)}] $x2 [expr {min($y2, 29.0)}]
+    lassign $vind_band x1 y1 x2 y2
+    via2_area $x1 [expr {max($y1, 24.4)}] $x2 [expr {min($y2, 26.4)}]
+
+    # Bring RUN onto the first riser and P2 onto the last, P2 through a metal4 pad
+    rect via1 [expr {$r0 - 0.13}] [expr {$link_low + 0.1}] [expr {$r0 + 0.13}] [expr {$link_high - 0.1}]
+    rect via1 [expr {$r2 - 0.13}] [expr {$link_low + 0.1}] [expr {$r2 + 0.13}] [expr {$link_high - 0.1}]
+    rect metal2 [expr {$r2 - 0.35}] $link_low [expr {$r2 + 0.35}] $link_high
+    rect via2 [expr {$r2 - 0.2}] [expr {$link_low + 0.1}] [expr {$r2 + 0.2}] [expr {$link_high - 0.1}]
+    rect metal3 [expr {$r2 - 0.35}] $link_low [expr {$r2 + 0.35}] $link_high
+    rect via3 [expr {$r2 - 0.2}] [expr {$link_low + 0.1}] [expr {$r2 + 0.2}] [expr {$link_high - 0.1}]
+    rect metal4 [expr {$r2 - 0.35}] $link_low [expr {$r2 + 0.35}] $link_high
+
+    # Strap the output on metal3
+    set out_low [expr {[dict get $n1 cy] + 0.15}]
+    rect via2 [expr {$out_x + 0.1}] [expr {$out_low + 0.1}] [expr {$out_x + 0.5}] [expr {$out_low + 1.1}]
+    rect metal3 $out_x $out_low $right [expr {$out_low + 1.2}]
 
     # Label the pins
-    pin VSSD metal3 $left [expr {$cy + 0.15}] $right $top
-    pin RUN metal2 0 $run_low [expr {$riser + 0.2}] $run_high
+    variable pins
+    set pins($cell,P2) [list [expr {$r2 - 0.35}] $link_low [expr {$r2 + 0.35}] $link_high]
+    set pins($cell,OUT) [list $out_x $out_low $right [expr {$out_low + 1.2}]]
+    set pins($cell,RUN) [list 0 $link_low [expr {$r0 + 0.2}] $link_high]
+    pin VIN metal3 0 26.8 $rail_right 29.0
+    pin VIND metal3 0 24.4 $rail_right 26.4
     pin VSS metal2 0 0 $right 4.0
+    pin RUN metal2 {*}$pins($cell,RUN)
+    pin P2 metal4 {*}$pins($cell,P2)
+    pin OUT metal3 {*}$pins($cell,OUT)
 
     finish $cell $previous
     return [list 0 0 [grid $right] [grid $top]]
