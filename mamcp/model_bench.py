@@ -170,7 +170,7 @@ def simulate(name, folder, **fields):
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    failure = re.search(r"^.*(error|aborted|too small|not found|cannot).*$", text, re.IGNORECASE | re.MULTILINE)
+    failure = re.search(r"^.*(error|aborted|timestep too small|not found|cannot).*$", text, re.IGNORECASE | re.MULTILINE)
     if result.returncode != 0 or failure:
         reason = failure[0].strip() if failure else f"exit code {result.returncode}"
         raise BenchError(f"{deck.name} failed ({reason}); see {log}")
