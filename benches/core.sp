@@ -1,6 +1,7 @@
 mamcp core on the phase generator
 .param vdd=1.0 iload=100u period=35.7n tload=0
 .include ../cells/mamcp_phase.spice
+.include ../cells/mamcp_pre.spice
 
 * supply through bond wire
 vsrc vsrc 0 {vdd}
@@ -21,7 +22,9 @@ cp1 P1 0 60f
 cp2 P2 0 60f
 cg1 G1 0 30f
 cg2 G2 0 30f
-xcore VIN 0 RUN P1 P2 G1 G2 VOUT mamcp_core
+xpre VIN 0 0 RUN PRE mamcp_pre
+cpre PRE 0 30f
+xcore VIN 0 RUN PRE P1 P2 G1 G2 VOUT mamcp_core
 .ends
 xtop vin clk run vout core_board
 .include substrate.inc

@@ -98,14 +98,14 @@ proc core_head::pair {{cell mamcp_core_hgate}} {
     return [list 0 0 $pair_width $pair_top]
 }
 
-# Draw the native header from VIN to VIND, gated by HG
-proc core_head::native {{cell mamcp_core_hnat}} {
+# Draw a native NMOS from VIN to the net source, 20 um a finger, gated by the net gate
+proc core_head::native {{cell mamcp_core_hnat} {name XH} {fingers 60} {source VIND} {gate HG}} {
     set previous [cellname list self]
     pushbox
     core_drive::open_cell $cell
 
-    # Place the header device
-    set n [core_drive::device XH nfet_05v0_nvt 20 0.9 60 viagb 100]
+    # Place the device
+    set n [core_drive::device $name nfet_05v0_nvt 20 0.9 $fingers viagb 100]
     set n [core_drive::place $n [expr {3.0 + [core_drive::width $n] / 2.0}] 5.0 bottom]
     set right [expr {[dict get $n x2] + 2.0}]
     set top [expr {[dict get $n y2] + 2.0}]
@@ -123,7 +123,7 @@ proc core_head::native {{cell mamcp_core_hnat}} {
     core_drive::gate_bar $n top $riser
     core_drive::gate_bar $n bottom $riser
 
-    # Take the sources onto the VIND strap and the drains onto the VIN strap
+    # Take the sources onto the lower strap and the drains onto the VIN strap
     core_drive::strip_vias $n 0 [expr {$low + 0.05}] [expr {$cy - 0.25}]
     rect metal2 $left [expr {$low + 0.05}] $far [expr {$cy - 0.15}]
     core_drive::via2_area $left [expr {$low + 0.05}] $far [expr {$cy - 0.35}]
@@ -146,11 +146,11 @@ proc core_head::native {{cell mamcp_core_hnat}} {
     rect via1 [expr {$riser - 0.13}] [expr {$gate_low + 0.1}] [expr {$riser + 0.13}] [expr {$gate_high - 0.1}]
 
     variable native_pins
-    set native_pins(HG) [list 0 $gate_low [expr {$riser + 0.2}] $gate_high]
-    set native_pins(VIND) [list $left [expr {$low + 0.05}] $right [expr {$cy - 0.25}]]
+    set native_pins($cell,gate) [list 0 $gate_low [expr {$riser + 0.2}] $gate_high]
+    set native_pins($cell,low) [list $left [expr {$low + 0.05}] $right [expr {$cy - 0.25}]]
     pin VIN metal3 0 [expr {$cy + 0.25}] $far 29.0
-    pin VIND metal3 {*}$native_pins(VIND)
-    pin HG metal2 {*}$native_pins(HG)
+    pin $source metal3 {*}$native_pins($cell,low)
+    pin $gate metal2 {*}$native_pins($cell,gate)
     pin VSS metal2 0 0 $right 4.0
 
     core_drive::finish $cell $previous
@@ -237,7 +237,7 @@ proc core_head::head {{cell mamcp_core_head}} {
     # Take HG from the doubler's bus to the native's gate
     set hg_x [expr {$x_pair + $pair_w + 1.0}]
     rect metal3 $x_pair [lindex $bus_hg 0] [expr {$hg_x + 1.0}] [lindex $bus_hg 1]
-    lassign $native_pins(HG) gx1 gy1 gx2 gy2
+    lassign $native_pins(mamcp_core_hnat,gate) gx1 gy1 gx2 gy2
     rect metal2 $hg_x [expr {$gy1 - 0.3}] [expr {$x_native + $gx2}] [expr {$gy2 + 0.3}]
     rect metal2 $hg_x [lindex $bus_hg 0] [expr {$hg_x + 1.0}] [expr {$gy2 + 0.3}]
     rect via2 [expr {$hg_x + 0.2}] [expr {[lindex $bus_hg 0] + 0.2}] [expr {$hg_x + 0.8}] [expr {[lindex $bus_hg 1] - 0.2}]
@@ -293,7 +293,7 @@ proc core_head::head {{cell mamcp_core_head}} {
     pin RUN metal2 $ix1 $iy1 $ix2 $iy2
     pin VIN metal3 0 26.8 4.0 29.0
     pin VSS metal2 0 0 $right 4.0
-    lassign $native_pins(VIND) vx1 vy1 vx2 vy2
+    lassign $native_pins(mamcp_core_hnat,low) vx1 vy1 vx2 vy2
     pin VIND metal3 [expr {$right - 4.0}] $vy1 $right $vy2
     pin HG metal3 $x_pair [lindex $bus_hg 0] [expr {$x_pair + 2.0}] [lindex $bus_hg 1]
 

@@ -31,7 +31,7 @@ namespace eval core {
         VSS {metal2 -6 -2} VIN {metal3 -14 -10} VIND {metal3 -21 -17} VH {metal3 -25 -23}
         GL1 {metal3 -29 -27.5} GL2 {metal3 -33 -31.5} GH1 {metal3 -37 -36} GH2 {metal3 -41 -40}
         Q1 {metal3 -45 -44} Q3 {metal3 -49 -48} P1 {metal3 -53 -52} P2 {metal3 -57 -56} RUN {metal3 -61 -60}
-        Q4 {metal3 -65 -64} VOUT {metal3 -69 -68}
+        Q4 {metal3 -65 -64} VOUT {metal3 -69 -68} PRE {metal3 -73 -72}
     }
     variable reach
     variable left -4
@@ -102,14 +102,14 @@ proc core::tracks {} {
         set xs [lsort -real $reach($net)]
         set x1 [lindex $xs 0]
         set x2 [lindex $xs end]
-        if {$net in {VSS VIN P1 P2 RUN}} {
+        if {$net in {VSS VIN P1 P2 RUN PRE}} {
             set x1 $left
         }
         if {$net eq "VSS"} {
             set x2 $right
         }
         rect $layer $x1 $bottom $x2 $top
-        if {$net in {VSS VIN P1 P2 RUN}} {
+        if {$net in {VSS VIN P1 P2 RUN PRE}} {
             name $net $layer $x1 $bottom [expr {$x1 + 4}] $top 1
         } else {
             name $net $layer [expr {$x2 - 1}] $bottom $x2 $top
@@ -387,6 +387,31 @@ proc core::head {} {
     ground [expr {$x0 + 2}] [expr {$x1 - 2}]
 }
 
+# Wire the output hold after the header: VIN from the left edge, PRE up to the gate, VOUT out of the right edge
+proc core::hold {} {
+    variable x
+    variable right
+    lassign $core_head::bbox _ _ head_width
+    set x0 [expr {$x(head) + $head_width + 20}]
+    set x(hold) $x0
+    lassign $core_head::hold_box _ _ width
+    set x1 [expr {$x0 + $width}]
+    core::place mamcp_core_hold hold $x0 0
+    tap VIN [expr {$x0 - 5}] [expr {$x0 - 1}] 27.0 29.0 $x0
+
+    # PRE from its track onto the gate riser
+    lassign $core_head::native_pins(mamcp_core_hold,gate) gx1 gy1 gx2 gy2
+    rect metal2 [expr {$x0 - 13}] $gy1 [expr {$x0 + $gx2}] $gy2
+    stack 2 4 [expr {$x0 - 13}] [expr {$gy1 - 0.2}] [expr {$x0 - 11.6}] [expr {$gy2 + 0.2}]
+    drop PRE [expr {$x0 - 13}] [expr {$x0 - 11.6}] [expr {$gy2 + 0.2}]
+
+    # VOUT from the source strap down to its track
+    lassign $core_head::native_pins(mamcp_core_hold,low) vx1 vy1 vx2 vy2
+    tap VOUT [expr {$x1 + 2}] [expr {$x1 + 4}] $vy1 [expr {$vy1 + 3}] $x1
+    ground [expr {$x0 + 2}] [expr {$x1 - 2}]
+    set right [expr {$x1 + 8}]
+}
+
 # Draw the parts
 core_caps::draw_fly $core::fly_units 4
 core_caps::draw_decap
@@ -400,6 +425,7 @@ core_drive::driver mamcp_core_boost {{2 1.5 1 VIN} {8 6 2 VIND 0.35 1} {11.6 6 1
 core_drive::p2r
 core_drive::level_shift
 core_head::head
+set core_head::hold_box [core_head::native mamcp_core_hold XOH 5 VOUT PRE]
 
 # Place the parts
 load mamcp_core
@@ -435,6 +461,7 @@ core::boost boost_y "" [expr {$core::x(doubler) + 130.86 - 2}]
 core::doubler
 core::p2r
 core::head
+core::hold
 core::tracks
 
 # Write the layout
