@@ -236,6 +236,13 @@ XS4 N3 VOUT K4 GL1 Q4 mamcp_core_cts_output
 * at VIN, and in power-down VOUT rises only until the native's gate is 0.2 V below its source.
 XOH VIN PRE VOUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=5 ad=17.4 as=11.6 pd=61.74 ps=41.16
 
+* stage-node precharge, with the output hold
+* In power-down the nodes sit between VIN and the empty output, N3 near 0.25 V, and with VOUT alone held N2 still
+* fell to -0.21 V at ff_hot and 1.0 V.
+XPN1 VIN PRE N1 VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPN2 VIN PRE N2 VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPN3 VIN PRE N3 VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * input decoupling
 XCV1 VSS VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV2 VSS VIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -412,6 +412,54 @@ proc core::hold {} {
     set right [expr {$x1 + 8}]
 }
 
+# Precharge a stage node from VIN below the channel, under its switch's TO pad
+# The PRE, VSS and VIN lines rise to their tracks and the node drops from the pad, all in the clear span left of the pad.
+proc core::precharge {instance} {
+    variable x
+    variable switch_width
+    variable track
+    variable reach
+    set pad [expr {$x($instance) + $switch_width($instance) + 2}]
+    set x0 [expr {$pad - 3.15}]
+    set y0 -110.0
+    core::place mamcp_core_pnat ${instance}_pre $x0 $y0
+    lassign $core_head::native_pins(mamcp_core_pnat,gate) gx1 gy1 gx2 gy2
+
+    # PRE down onto the gate
+    set a [expr {$pad - 4.75}]
+    set b [expr {$pad - 3.55}]
+    lassign $track(PRE) _ bottom top
+    rect metal4 $a [expr {$y0 + $gy1 - 0.2}] $b $top
+    stack 3 4 $a $bottom $b $top
+    rect metal2 $a [expr {$y0 + $gy1}] [expr {$x0 + $gx2}] [expr {$y0 + $gy2}]
+    stack 2 4 $a [expr {$y0 + $gy1 - 0.2}] $b [expr {$y0 + $gy2 + 0.2}]
+    lappend reach(PRE) $a $b
+
+    # VSS down onto the cell's VSS band
+    set a [expr {$pad - 2.75}]
+    set b [expr {$pad - 1.55}]
+    lassign $track(VSS) _ bottom top
+    rect metal4 $a [expr {$y0 + 0.5}] $b $top
+    stack 2 4 $a $bottom $b $top
+    stack 2 4 $a [expr {$y0 + 0.5}] $b [expr {$y0 + 3.5}]
+    lappend reach(VSS) $a $b
+
+    # VIN down onto the drain strap
+    set a [expr {$pad - 1.15}]
+    set b [expr {$pad + 0.05}]
+    lassign $track(VIN) _ bottom top
+    rect metal4 $a [expr {$y0 + 20.0}] $b $top
+    stack 3 4 $a $bottom $b $top
+    stack 3 4 $a [expr {$y0 + 20.0}] $b [expr {$y0 + 24.0}]
+    lappend reach(VIN) $a $b
+
+    # stage node down from the pad onto the source strap
+    set a [expr {$pad + 1.39}]
+    set b [expr {$pad + 2.79}]
+    rect metal4 $a [expr {$y0 + 8.0}] $b 6.3
+    stack 3 4 $a [expr {$y0 + 8.0}] $b [expr {$y0 + 12.0}]
+}
+
 # Draw the parts
 core_caps::draw_fly $core::fly_units 4
 core_caps::draw_decap
@@ -426,6 +474,7 @@ core_drive::p2r
 core_drive::level_shift
 core_head::head
 set core_head::hold_box [core_head::native mamcp_core_hold XOH 5 VOUT PRE]
+core_head::native mamcp_core_pnat XP 1 NODE PRE
 
 # Place the parts
 load mamcp_core
@@ -462,6 +511,9 @@ core::doubler
 core::p2r
 core::head
 core::hold
+foreach instance {s1 s2 s3} {
+    core::precharge $instance
+}
 core::tracks
 
 # Write the layout
