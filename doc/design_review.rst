@@ -232,3 +232,63 @@ fail.
      - low
      - Not fixed, because benches share no results. The CI time is stated in the README.
      - ``.ci/run``.
+
+Review of the drawn core's start and gate rail
+----------------------------------------------
+
+The extracted core of 5d89c02 was reviewed from its sign-off run and from wake runs with the inner nets saved. The
+fixes changed the architecture of the core's supply, gate rail and start, so they are listed here with the runs that
+cover them. Every steady-state row is now read from a start in power-down with the load attached and no initial
+condition on any node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ss_cold, 0.9 V and 20 uA VH reached only 1.18 V, because the doubler's plates hung on 8/2 um inverters
+       from the plate lines and swung about half of VIN. Every stage node settled below its predecessor.
+     - high
+     - Each doubler plate has its own three-stage tapered driver, from P2 and from P2R, the complement of P2 while
+       RUN is high, so that the plates never sit high together in a phase gap. VH has eight hold units along the
+       gate lines.
+     - ``pump`` and ``wake`` print ``vh_min_v``, the lowest VH from 2 us after RUN, which must stay within 0.2 V of
+       2 VIN.
+   * - The bottom plates floated up to VIN in power-down behind the drivers' open footer, and knocked N2 and N3
+       below VSS when RUN closed it.
+     - high
+     - The footer is replaced by a 1200 um native header on the pull-ups of the stages that are low in power-down,
+       with its gate pumped to 2 VIN while RUN is high. Every pull-down returns to VSS.
+     - ``pd`` prints ``plate_max_v`` and row e at ff_hot. ``wake`` prints ``node_min_v``, the lowest stage node
+       after PD falls, which must stay above -0.3 V at every corner and crossing.
+   * - With the plates held, a start into an empty output still took the stage nodes to -0.5 V at ss_cold and
+       1.0 V, and to -0.46 V at ff_hot (``core`` and ``wake``), because each node sat between VIN and the empty
+       output when its plate first fell.
+     - high
+     - A 100 um native from VIN holds VOUT near VIN, and a 20 um native each precharges N1 to N3, while PRE is
+       high. PRE, a NOR of PD and RUN, is high only between power-down and RUN, so VOUT is released in power-down
+       and the devices' gates sit VIN below their sources once the pump runs.
+     - ``wake`` (``node_min_v``) at every corner and at the ss crossings, and ``pd`` (row e) at ff_hot.
+   * - The kick left the switches near their threshold at ss_cold and 0.9 V.
+     - high
+     - S1 to S3 are 50 um with 0.58 pF boost capacitors and S4 is 100 um with 1.25 pF, so the kick reaches a
+       larger share of VH. Each switch's drop in its window at ss_cold and 0.9 V leaves 0.45 to 0.55 V of overdrive
+       (schematic with the estimated strays). A gate rail near 3 VIN was tried and cost 34 uA at no load.
+     - ``pump`` prints ``substrate_pct``, the substrate charge per period as a share of the load charge, and the
+       function row at ss_cold and 0.9 V.
+   * - Magic extracts no n-well junction, so the pumped wells had neither their capacitance nor their clamp.
+     - medium
+     - ``make wells`` sizes each pumped well's junction to the substrate from the drawn core and writes it into
+       ``benches/substrate.inc``, which schematic and extracted runs include.
+     - Rows a, b and f, and ``tests/test_wells.py``.
+   * - S4 could stay on for good, which gave a second steady state near 2.8 V at 24 % from power-down, while the
+       pump bench's preset start read the high state.
+     - high
+     - S4's keeper takes its own phase from GH1 through a capacitor pair clamped to VOUT, so it turns on by a full
+       threshold in every off window whatever N3 does. The pump and core benches start with the pump stopped and
+       no initial condition.
+     - ``pump`` prints ``k4_off_mv``, the largest VOUT minus K4 in S4's off windows, with rows a and b and the
+       function row at every corner.

@@ -30,8 +30,26 @@ lvt PMOS length
 
 Power-down leakage of the drivers
    At ff_hot a 0.35 um lvt PMOS leaks about 73 nA/um with zero gate voltage, and the plate drivers hold about 420 um
-   of them off in power-down. That is about 30 uA against the 2 uA of row e. Every VIN-domain driver in the core now
-   returns through a standard NMOS footer that only RUN opens, and standard NMOS leak under 1 pA/um there.
+   of them off in power-down. That is about 30 uA against the 2 uA of row e. The drivers first returned through a
+   standard NMOS footer that only RUN opened, which the next entry replaced.
+
+Plates floating up in power-down
+   With the footer open in power-down, nothing held the plates, and the drivers' lvt PMOS pulled them up. Before RUN
+   rose, B1 to B3 sat at 0.887 V and the footer's rail at 0.709 V (``wake`` at ss_cold, 0.9 V and 20 uA, extracted
+   core of 5d89c02). When RUN closed the footer, the three plates fell together and took N2 and N3 to -0.44 and
+   -0.65 V. The footer is gone. Each driver's pull-down returns straight to VSS, and the pull-ups of the stages that
+   are low in power-down sit on VIND, a rail behind a native header whose gate a small doubler on RUN pumps to about
+   2 VIN. The plates read 0 V in power-down, and row e stays within its limit (``pd`` at ff_hot).
+
+Header too narrow for the plates' rising edges
+   The final PMOS of each headed driver slews its plate through the header, so at 600 um the header's drop took part
+   of each rising edge at ss_cold. At 1200 um, about 9 ohm at ss_cold with its gate at 1.7 V, an edge loses under
+   30 mV.
+
+Ripple on the header's gate
+   VIND's edges kick the header's gate through its own capacitance, and the gate doubler's rectifiers passed that
+   ripple to and from the doubler's nodes every cycle. The gate pump drew 7 uA at tt. Rectifiers of 1/1 um pass far
+   less of it, and the gate pump now draws 2 uA.
 
 BSIM4 drain current has no direction
    ngspice reports ``@m...[id]`` of a BSIM4 device as a magnitude whichever way the channel conducts, so the first
