@@ -7,7 +7,7 @@ vpd pd_s 0 {vdd}
 
 .control
 set num_threads=1
-save i(vsrc) v(xtop.xcore.b1) v(xtop.xcore.b2) v(xtop.xcore.b3)
+save i(vsrc) v(vout) v(xtop.xcore.b1) v(xtop.xcore.b2) v(xtop.xcore.b3)
 tran 1n 3u
 rusage time
 meas tran iin avg i(vsrc) from=2u to=3u
@@ -26,5 +26,8 @@ if b3_max > plate_max_v
   let plate_max_v = b3_max
 end
 print plate_max_v
+
+* output level, released in power-down
+meas tran vout_pd_v avg v(vout) from=2u to=3u
 .endc
 .end

@@ -4,9 +4,11 @@ mamcp datasheet
 mamcp boosts a thermoelectric generator's 0.9 to 1.1 V into at least 2.7 V at 100 uA, with every capacitor on the
 die. A three-stage Dickson pump on 50 pF MIM flying capacitors does the boosting. Its four charge-transfer switches
 are 5 V PMOS devices, each in an n-well tied to the node that it charges. Each switch gate is kicked down through a
-0.58 pF boost capacitor by a gate line that swings 0 to VH, where VH is about 2 VIN from a cross-coupled doubler.
-Outside its own window each gate is tied to its well by a keeper, so that every switch is off before either of its
-plates moves.
+boost capacitor (0.58 pF for S1 to S3, 1.25 pF for the output switch S4) by a gate line that swings 0 to VH, where
+VH is about 2 VIN from a cross-coupled doubler with its own plate drivers. Outside its own window each gate is tied
+to its well by a keeper, whose phase turns it on by most of VH, so that every switch is off before either of its
+plates moves. The plate drivers of the stages that are low in power-down pull up from VIND, a rail behind a native
+header that is closed only while the pump runs.
 
 A beta-multiplier bias starves a five-stage ring oscillator. The phase generator halves its clock and makes the plate
 phases P1 and P2, with the gate phases G1 and G2 nested inside them. A sequencer of the kit's sky130_fd_sc_hd cells,
@@ -58,11 +60,17 @@ clocks after the clear ends. The pump then charges VOUT. Once VOUT passes the co
 oscillator clocks later. PG falls on the fourth divided clock after VOUT drops below the falling threshold of about
 2.45 V, and at once when PD rises.
 
+Between PD falling and RUN rising, a 100 um native NMOS from VIN holds VOUT near VIN and three 20 um natives
+precharge the stage nodes, so that the pump starts into a charged output and no stage node is pulled below VSS by
+the first plate edges. Their enable, PRE, is high only in that window, and once the pump runs their gates sit at
+least VIN below their sources.
+
 While PD is high the bias, oscillator and comparator carry no current, and the divider and sequencer are held in
-their clear with the clock stopped. The plate drivers' return is open, so the bottom plates are not driven and drift
-up towards VIN. VOUT stays connected to the power-good divider, which draws about 1.5 uA from it. The comparator is
-held in its rising-threshold state during power-down, and the sequencer counts power-good samples only once RUN is
-high, so PG never rises on the falling threshold after a short power-down.
+their clear with the clock stopped. The VIND header is open and every bottom plate is held at VSS by its driver's
+pull-down. VOUT is released. It stays connected to the power-good divider, which discharges it, and the output
+hold's native, with its gate at VSS, lifts it to only about 0.2 V. The comparator is held in its rising-threshold state
+during power-down, and the sequencer counts power-good samples only once RUN is high, so PG never rises on the
+falling threshold after a short power-down.
 
 The pump runs at half the oscillator frequency, 18.2 MHz at tt, 16.0 MHz at ss_cold and 14.1 MHz at ff_hot, all at
 1.0 V (``model``, the parameter runs). At tt and ff_hot the clock rises as VIN falls.
@@ -471,7 +479,9 @@ PD timing
    After PD falls, RUN rises after the bias start-up (at most 1.1 us) and twelve oscillator clocks. PG falls within
    about 120 ns of PD rising at ss_cold (``ctrl``). A wake-up after a power-down that left VOUT between the
    comparator's thresholds raises PG only once VOUT passes the rising threshold (``rewake``). In power-down the
-   bottom plates float up towards VIN, and VOUT discharges through the comparator's divider.
+   bottom plates are held at VSS, and VOUT discharges through the comparator's divider. A load left on VOUT in
+   power-down is not fed from VIN, except for the output hold's subthreshold current, which is under 40 nA once
+   VOUT is 0.2 V above VSS at ff and 70 C.
 
 Input
    VIN is the only supply and must stay within 0.9 to 1.1 V. Decouple it at the generator. The benches use 1 ohm and

@@ -152,9 +152,47 @@ Stage nodes start below VIN after power-down
         - 2.32 V at 10 us and still rising
 
    The devices help the start from power-down but leave the loaded pump at ss_cold and 0.9 V as it was. The same
-   devices at 1/0.9 did not start the first point. The devices are not in the design yet. They belong
-   inside the drawn core, where the stage nodes are, and their leakage back into VIN once the nodes pump above it,
-   the power-down current and the stress rows have not been run with them.
+   devices at 1/0.9 did not start the first point. The drawn core now has such devices, enabled only between
+   power-down and RUN (the entry on stage nodes below VSS at the start).
+
+VH short of 2 VIN at ss_cold
+   The doubler's plates hung on 8/2 um inverters fed from the 50 pF plate lines, into about 10.8 pF a side. At
+   ss_cold and 0.9 V they swung about half of VIN, so VH sat at 1.18 V and the kick could not open the switches
+   (``wake``, extracted core of 5d89c02). Each plate now has a three-stage tapered driver whose last stage is about
+   128/48 um. With BY driven from P1, both plates sat high together through every phase gap and the natives
+   returned about 2.6 pC a period to VIN at tt, which cost about 51 uA at no load. BY now follows P2R, the
+   complement of P2 while RUN is high. With two hold units VH dipped at the gate lines' edges far from them, so
+   there are eight along the lines.
+
+Too little overdrive on the switches
+   With VH held, the kick of 100 um switches through 0.58 pF still left them near their threshold at ss_cold and
+   0.9 V. S1 to S3 are now 50 um, so the same boost capacitor kicks the gate by 0.87 of VH, and S4, whose well
+   sits on the steady VOUT, is 100 um with 1.25 pF. In their windows the switches keep 0.45 to 0.55 V of overdrive
+   at ss_cold and 0.9 V (schematic with the estimated strays). A gate rail near 3 VIN for the later switches was
+   tried and cost 34 uA at no load, so it was dropped.
+
+S4 held on after a start from power-down
+   From power-down with the load attached, the macro settled at 2.805 V and 23.9 % at tt and 1.0 V (``wake`` run
+   on to 20 us, extracted core of 5d89c02), while the pump bench's preset start read 3.45 V. S4's keeper had N3 on
+   its gate, and with S4 held on N3 stayed within a threshold of VOUT, so the keeper never restored K4. S4's keeper
+   phase now comes from GH1 through a capacitor pair whose tops a cross-coupled PMOS pair clamps to VOUT, so the
+   keeper turns on by most of VH in every off window whatever N3 does. A keeper phase taken through a level shifter
+   from the gate lines was tried first. The shifter would not flip on a 2.7 V rail at ss_cold, came too late in the
+   window and cost about 30 uA. Every steady-state bench now starts with the pump stopped and no initial condition.
+
+Stage nodes below VSS at the start
+   With the plates held at VSS in power-down, a start into an empty output still took the stage nodes below VSS.
+   On the extracted core N2 reached -0.50 V at 0.66 us on the ``core`` bench at ss_cold and 1.0 V, where ngspice
+   then stopped with a time step too small, and the ``wake`` bench read -0.46 V at ff_hot and 1.0 V on the
+   schematic. In power-down the nodes sit between VIN and the empty output (N1 to N3 at 0.75, 0.50 and 0.25 V), and
+   the first plate edges drive the lower nodes below VSS. A 100 um native from VIN now holds VOUT near VIN while
+   PRE, a NOR of PD and RUN, is high between power-down and RUN. With that alone N2 still reached -0.21 V at ff_hot
+   and 1.0 V (``wake``, extracted core of e735857), so a 20 um native on PRE also precharges each of N1 to N3. The
+   lowest stage node there is then -0.014 V (``wake``, extracted core of a3a10e2). While the pump runs, the gates
+   sit at least 0.9 V below the devices' sources, where a 100 um native leaks about 13 pA at ff and 70 C with 2.5 V
+   across it (a DC sweep of the device alone), so the precharge adds nothing visible to rows b, e and f. In
+   power-down PRE is low and VOUT is released. A load on VOUT then sees only the native's subthreshold current,
+   which falls below 40 nA once VOUT is 0.2 V above VSS (the same sweep).
 
 Pump clock too fast at ss and 70 C with low resistors
    In the same crossing runs row b read 42.5 % at ss, 70 C and 1.0 V with low resistors and high MIM density

@@ -2,45 +2,60 @@ Pump core layout
 ================
 
 The pump core is drawn in Magic by ``layout/mamcp_core.tcl`` (``make layout``), which places the kit's device
-generators through the part scripts ``layout/core_caps.tcl``, ``layout/core_switch.tcl`` and ``layout/core_drive.tcl``
-and wires them with painted metal and vias. The layout is written to ``build/layout/mamcp_core.gds`` and is never
-committed. ``signoff/mamcp_core.toml`` checks it for DRC and LVS against ``cells/mamcp_core.spice`` and simulates its
-extracted netlist, and ``signoff/mamcp.toml`` runs every whole-circuit bench on that extracted netlist.
+generators through the part scripts ``layout/core_caps.tcl``, ``layout/core_switch.tcl``, ``layout/core_drive.tcl``
+and ``layout/core_head.tcl`` and wires them with painted metal and vias. The layout is written to
+``build/layout/mamcp_core.gds`` and is never committed. ``signoff/mamcp_core.toml`` checks it for DRC and LVS against
+``cells/mamcp_core.spice`` and simulates its extracted netlist, and ``signoff/mamcp.toml`` runs every whole-circuit
+bench on that extracted netlist.
 
-The last ``signoff run signoff/mamcp_core.toml`` ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and
-Magic's full rules, an LVS match, the core's row a met at every corner on the extracted netlist (3.30 V at ss_cold,
-3.50 V at best), and both planted faults caught, a wiring slip in the layout script by LVS and a flying-capacitor unit
-count (12 instead of 28 in the schematic and the layout alike) by the core's row at ss_cold (2.64 V in a ``signoff
-sim`` of a patched copy). Antennas, density and electromigration were not checked.
+@SIGNOFF@
 
 .. figure:: core_layout.png
 
-   The drawn core, about 704 by 339 um (drawn by ``$PYTHON_EXE layout/picture.py build/layout/mamcp_core.gds
-   doc/core_layout.png``). The three flying capacitors are the arrays at the top left, the decoupling and the VH
-   doubler stand at the right, and the device row with its channel of tracks runs along the bottom.
+   The drawn core, 1050 by 437 um (drawn by ``$PYTHON_EXE layout/picture.py build/layout/mamcp_core.gds
+   doc/core_layout.png``). The three flying capacitors are the arrays at the top left, the rail capacitors stand
+   over the VH doubler, the device row with its channel of tracks runs along the bottom, and the three precharge
+   devices sit below the channel.
 
 Floor plan
 ----------
 
 The three flying capacitors are equal arrays of 28 units of 30 by 30 um, four columns wide, with their top plates
 (the stage nodes) and bottom plates (the plate lines) brought out on one bus along the lower edge. Below them runs the
-device row: the three plate drivers, the four switch cells, the two level shifters, the keeper-phase parts and the
-footer. Each switch cell holds its switch and keeper in one n-well tied to the node that it charges, inside a
-grounded substrate-tie ring, with its boost capacitor drawn over the switch. The stage nodes are linked over the row
-on metal4, and every other net runs in a channel of metal3 tracks below the row, on the VSS track of metal2. The VH
-doubler stands at the right end of the row with the decoupling above it. Its two halves and those of each level
-shifter are mirror images.
+device row. From the left it holds the three plate drivers with S1 to S3, the two level shifters and the keeper-phase
+parts between them, then S4 in its own wider cell with a 25 by 25 um boost capacitor, S4's keeper-phase pair, the
+BX driver, the VH doubler, P2R, the BY driver, the header and the output hold. Each switch cell holds its switch and
+keeper in one n-well tied to the node that it charges, inside a grounded substrate-tie ring, with its boost capacitor
+drawn over the switch. The header contains the RUNH buffer, the gate pump's two clock drivers and its cross-coupled
+pair with their capacitors above, and the 1200 um native from VIN to VIND. The rail capacitors above the doubler are
+four rows of four units (VIND, VIN and two of VH), each row's bottom plate on its rail and every top plate on VSS.
 
-The labelled inner nets are N1 to N3, B1 to B3, VH, VSSD, K1 to K4, GL1, GL2, GH1, GH2, Q1 and Q3, so that the
-benches can probe them on the extracted netlist as on the schematic.
+The stage nodes are linked over the row on metal4, and every other net runs in a channel of metal3 tracks below the
+row, with VSS on metal2. Each track runs only between its outermost drops. The precharge natives for N1 to N3 sit
+below the channel, each under its switch's TO pad, from which the stage node drops to it. Their PRE, VIN and VSS
+lines rise to the tracks within the same clear span, and the 100 um output hold after the header takes PRE from its
+track and drops VOUT to the VOUT track. The doubler's halves, the gate pump's halves and those of each level shifter
+are mirror images.
+
+The labelled inner nets are N1 to N3, B1 to B3, VH, VIND, HG, K1 to K4, GL1, GL2, GH1, GH2, Q1, Q3, Q4 and R4, so
+that the benches can probe them on the extracted netlist as on the schematic.
+
+Well junctions
+--------------
+
+Magic extracts no junction between an n-well and the substrate. ``make wells`` (``python3 -m mamcp.wells``) reads
+each n-well's area and perimeter from the drawn core and writes its junction, the kit's ``sky130_fd_pr__model__parasitic__diode_ps2nw``,
+into ``benches/substrate.inc``, which schematic and extracted runs include. The pumped wells are those of the four
+switch cells with their keepers, the wells on VH and the header's gate.
 
 Extracted capacitance
 ---------------------
 
-Before the core was drawn, the stray estimates in ``benches/core_schematic.inc`` stood in for its wiring. The table
-sets them beside the wiring capacitance that Magic extracted from the drawn core, to VSS and in all. It is written
-by ``python3 -m mamcp.strays build/extracted/mamcp_core.spice benches/core_schematic.inc`` after ``signoff extract
-signoff/mamcp_core.toml mamcp_core``.
+The table gives the wiring capacitance that Magic extracted from the drawn core, to VSS and in all, beside the
+value that ``benches/core_schematic.inc`` places on the same net for schematic runs. That include now carries the
+extracted capacitance to VSS of the core as drawn at commit a3a10e2. The table is written by ``python3 -m mamcp.strays
+build/extracted/mamcp_core.spice benches/core_schematic.inc`` after ``signoff extract signoff/mamcp_core.toml
+mamcp_core`` of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -50,86 +65,100 @@ signoff/mamcp_core.toml mamcp_core``.
      - Extracted, to VSS
      - Extracted, in all
    * - N1
-     - 300 fF
-     - 66.6 fF
-     - 2578.8 fF
+     - 78 fF
+     - 77.5 fF
+     - 2581.9 fF
    * - N2
-     - 300 fF
-     - 75.7 fF
-     - 2590.6 fF
+     - 85 fF
+     - 85.2 fF
+     - 2595.3 fF
    * - N3
-     - 300 fF
-     - 76.7 fF
-     - 2593.5 fF
+     - 77 fF
+     - 76.3 fF
+     - 2597.6 fF
    * - B1
-     - 360 fF
-     - 479.7 fF
-     - 2983.9 fF
+     - 428 fF
+     - 427.9 fF
+     - 2895.7 fF
    * - B2
-     - 360 fF
-     - 452.0 fF
-     - 2961.0 fF
+     - 428 fF
+     - 427.8 fF
+     - 2900.3 fF
    * - B3
-     - 360 fF
-     - 414.8 fF
-     - 2900.2 fF
+     - 428 fF
+     - 427.9 fF
+     - 2899.8 fF
    * - BX
-     - 50 fF
-     - 109.2 fF
-     - 645.2 fF
+     - 126 fF
+     - 125.5 fF
+     - 698.0 fF
    * - BY
-     - 50 fF
-     - 109.2 fF
-     - 646.4 fF
+     - 139 fF
+     - 138.5 fF
+     - 701.8 fF
    * - VH
-     - 50 fF
-     - 301.8 fF
-     - 424.0 fF
+     - 923 fF
+     - 922.6 fF
+     - 1058.6 fF
    * - K1
-     - 25 fF
+     - 21 fF
      - 2.1 fF
-     - 46.4 fF
+     - 40.4 fF
    * - K2
-     - 25 fF
+     - 21 fF
      - 2.1 fF
-     - 46.4 fF
+     - 40.4 fF
    * - K3
-     - 25 fF
+     - 21 fF
      - 2.1 fF
-     - 46.4 fF
+     - 40.4 fF
    * - K4
-     - 25 fF
-     - 2.3 fF
-     - 46.4 fF
+     - 21 fF
+     - 3.2 fF
+     - 77.7 fF
    * - GL1
-     - 60 fF
-     - 47.9 fF
-     - 169.5 fF
+     - 64 fF
+     - 63.9 fF
+     - 238.4 fF
    * - GL2
-     - 60 fF
-     - 56.0 fF
-     - 177.5 fF
+     - 53 fF
+     - 53.1 fF
+     - 175.3 fF
    * - GH1
-     - 30 fF
-     - 19.0 fF
-     - 39.1 fF
+     - 55 fF
+     - 54.9 fF
+     - 127.0 fF
    * - GH2
-     - 30 fF
-     - 28.4 fF
-     - 80.9 fF
-   * - Q1
-     - 20 fF
+     - 28 fF
      - 28.1 fF
-     - 59.2 fF
+     - 81.5 fF
+   * - Q1
+     - 28 fF
+     - 27.6 fF
+     - 61.1 fF
    * - Q3
-     - 20 fF
-     - 15.6 fF
-     - 43.6 fF
+     - 16 fF
+     - 15.8 fF
+     - 44.4 fF
+   * - Q4
+     - 12 fF
+     - 11.6 fF
+     - 66.6 fF
+   * - R4
+     - 2 fF
+     - 1.6 fF
+     - 12.9 fF
+   * - VIND
+     - 621 fF
+     - 620.5 fF
+     - 1185.2 fF
+   * - HG
+     - 40 fF
+     - 39.9 fF
+     - 211.8 fF
 
-The stage nodes carry less capacitance to VSS than estimated, and the plate lines more. The large totals of N1 to N3
-and B1 to B3 are mostly the coupling between a flying capacitor's plates (about 2.4 pF), which lies in parallel with
-that capacitor. The gate nodes K1 to K4 carry 27 fF to their gate line, in parallel with the boost capacitor, and
-about 19 fF of other wiring. On the core bench at tt with no load the extracted core drew 189 uA against 162 uA for
-the schematic with these estimates and 119 uA for the bare schematic. Removing groups of extracted capacitors one at
-a time put 18 uA on the plate lines to VSS, 26 uA on the gate lines, gates and keeper phases, 9 uA on VH and 4 uA on
-the doubler's plates.
+The large totals of N1 to N3 and B1 to B3 are mostly the coupling between a flying capacitor's plates (about
+2.4 pF), which lies in parallel with that capacitor. The gate nodes K1 to K3 carry about 27 fF to their gate line,
+in parallel with the boost capacitor, and K4 56 fF to GL1 under its larger capacitor. VH carries 923 fF to VSS,
+mostly the bottom plates of its eight hold units, against 302 fF with two, and VIND 621 fF, mostly the bottom
+plates of its four rail capacitors. The precharge drops added about 8 fF each to N1 and N2.

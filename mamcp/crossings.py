@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import subprocess
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
@@ -123,9 +124,12 @@ def stored(bench, corner, build):
     return outcome["printed"], outcome["rows"]
 
 
-def record(results):
-    """The RST record of every row and every printed figure."""
-    lines = [HEADER.format(config=CONFIG), "Rows", "----", "", ".. list-table::", "   :header-rows: 1", "",
+def record(results, runs=None):
+    """The RST record of every row and every printed figure, with a paragraph naming the runs if given."""
+    lines = [HEADER.format(config=CONFIG)]
+    if runs:
+        lines += [textwrap.fill(runs, 116), ""]
+    lines += ["Rows", "----", "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Bench", "     - Row", "     - Limit", "     - Figure", "     - Where", "     - Status"]
     for bench, (_, found) in results:
         for row, limit, worst, unit, where, status in found:
@@ -146,6 +150,7 @@ def main(arguments):
     parser.add_argument("--jobs", type=int, default=2, help="signoff sim runs at once")
     parser.add_argument("--cores", type=int, help="cores for each run (default: the machine's cores over --jobs)")
     parser.add_argument("--record", action="store_true", help="run nothing, and write the record from the last runs")
+    parser.add_argument("--runs", help="a sentence naming the runs, written under the record's header")
     options = parser.parse_args(arguments)
     cores = options.cores or max(1, len(os.sched_getaffinity(0)) // options.jobs)
 
@@ -156,7 +161,7 @@ def main(arguments):
         fresh = dict(zip(chosen, pool.map(lambda point: run(*point, options.build, cores), chosen)))
     points = [(bench, corner) for bench in BENCHES for corner in CORNERS]
     results = [(bench, fresh.get((bench, corner)) or stored(bench, corner, options.build)) for bench, corner in points]
-    RECORD.write_text(record(results))
+    RECORD.write_text(record(results, options.runs))
     print(f"wrote {RECORD}")
     failed = [row for _, (_, found) in results for row in found if row[5].startswith(("run failed", "row table unread"))]
     unfinished = [line for _, (printed, _) in results for line in printed if "had not finished" in line]

@@ -25,6 +25,12 @@ def test_record_names_the_command_and_each_bench():
     assert "   pump ss_hot vdd=0.9: vout_mean_v=2.61\n" in text
 
 
+def test_record_names_its_runs_under_the_header():
+    text = crossings.record([("pump", ([], crossings.rows(TABLE)))], runs="Runs of commit abc1234 only.")
+    assert text.index("Runs of commit abc1234 only.") < text.index("Rows\n----")
+    assert "Runs of commit" not in crossings.record([("pump", ([], crossings.rows(TABLE)))])
+
+
 def test_header_only_table_has_no_rows():
     assert crossings.rows(TABLE.split("\n| bias")[0]) == []
 
