@@ -271,6 +271,18 @@ proc core_drive::finish {cell previous} {
     if {$previous ne "" && $previous ne $cell} {load $previous}
 }
 
+# Return the band between the NMOS tops and the PMOS bottoms of a list of {PMOS NMOS ...} columns
+proc core_drive::link_band {columns} {
+    set low 0
+    set high 1e9
+    foreach column $columns {
+        lassign $column p n
+        set low [expr {max($low, [dict get $n y2])}]
+        set high [expr {min($high, [dict get $p y1])}]
+    }
+    return [list [expr {$low + 0.3}] [expr {$high - 0.3}]]
+}
+
 # Draw a chain of tapered inverters, each stage {PMOS width, NMOS width, fingers, pull-up rail, PMOS length,
 # NMOS fingers}, widths per finger
 # The pull-ups of stages whose output is low in power-down sit on VIND, the others on VIN, and every pull-down
@@ -305,15 +317,7 @@ proc core_drive::driver {cell stage_list} {
     set top [expr {$ptop + 2.0}]
 
     # Find the band shared by every stage between the rows
-    set low 0
-    set high 1e9
-    foreach stage $stages {
-        lassign $stage p n
-        set low [expr {max($low, [dict get $n y2])}]
-        set high [expr {min($high, [dict get $p y1])}]
-    }
-    set link_low [expr {$low + 0.3}]
-    set link_high [expr {$high - 0.3}]
+    lassign [link_band $stages] link_low link_high
 
     # Wire each stage
     set count [llength $stages]
@@ -429,15 +433,7 @@ proc core_drive::p2r {{cell mamcp_core_p2r}} {
     set top 31.0
 
     # Find the link band between the rows
-    set low 0
-    set high 1e9
-    foreach column $columns {
-        lassign $column p n
-        set low [expr {max($low, [dict get $n y2])}]
-        set high [expr {min($high, [dict get $p y1])}]
-    }
-    set link_low [expr {$low + 0.3}]
-    set link_high [expr {$high - 0.3}]
+    lassign [link_band $columns] link_low link_high
 
     # Run each column's gate riser and take its NMOS source to VSS
     foreach column $columns {

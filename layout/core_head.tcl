@@ -157,14 +157,6 @@ proc core_head::native {{cell mamcp_core_hnat} {name XH} {fingers 60} {source VI
     return [list 0 0 [grid $right] [grid $top]]
 }
 
-# Place a part in the open cell with its lower-left corner at (x, y)
-proc core_head::place {cell instance x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell
-    identify $instance
-    select clear
-}
-
 # Place a MIM capacitor with its metal3 centred on (x, y)
 proc core_head::capacitor {name size x y} {
     set x0 [expr {$x - $size / 2.0 - 0.93}]

@@ -62,14 +62,6 @@ proc core::name {net layer x1 y1 x2 y2 {port 0}} {
     }
 }
 
-# Place a part with its lower-left corner at (x, y)
-proc core::place {cell instance x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell
-    identify $instance
-    select clear
-}
-
 # Drop a metal4 line from a pad at height top to a channel track, and land it there
 proc core::drop {net x1 x2 top} {
     variable track
@@ -396,7 +388,7 @@ proc core::hold {} {
     set x(hold) $x0
     lassign $core_head::hold_box _ _ width
     set x1 [expr {$x0 + $width}]
-    core::place mamcp_core_hold hold $x0 0
+    paint::place mamcp_core_hold hold $x0 0
     tap VIN [expr {$x0 - 5}] [expr {$x0 - 1}] 27.0 29.0 $x0
 
     # PRE from its track onto the gate riser
@@ -422,7 +414,7 @@ proc core::precharge {instance} {
     set pad [expr {$x($instance) + $switch_width($instance) + 2}]
     set x0 [expr {$pad - 3.15}]
     set y0 -110.0
-    core::place mamcp_core_pnat ${instance}_pre $x0 $y0
+    paint::place mamcp_core_pnat ${instance}_pre $x0 $y0
     lassign $core_head::native_pins(mamcp_core_pnat,gate) gx1 gy1 gx2 gy2
 
     # PRE down onto the gate
@@ -485,12 +477,12 @@ foreach {cell instance} {
     mamcp_core_boost boost_x mamcp_core_doubler doubler mamcp_core_p2r p2r mamcp_core_boost boost_y
     mamcp_core_head head
 } {
-    core::place $cell $instance $core::x($instance) 0
+    paint::place $cell $instance $core::x($instance) 0
 }
 foreach instance {fly1 fly2 fly3} {
-    core::place mamcp_core_fly $instance $core::x($instance) $core::fly_y
+    paint::place mamcp_core_fly $instance $core::x($instance) $core::fly_y
 }
-core::place mamcp_core_decap decap $core::x(decap) $core::decap_y
+paint::place mamcp_core_decap decap $core::x(decap) $core::decap_y
 
 # Wire the row
 core::links

@@ -21,3 +21,11 @@ proc paint::pin {name layer x1 y1 x2 y2} {
     label $name FreeSans 0.5um 0 0 0 c $layer
     port make
 }
+
+# Place a cell with its lower-left corner at (x, y) in um and name the instance
+proc paint::place {cell instance x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell
+    identify $instance
+    select clear
+}

@@ -13,12 +13,17 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 40e-9
 
 
+def simulate(tmp_path_factory, case, what):
+    """Run a case deck in a folder of its own and return the raw file that it writes."""
+    folder = tmp_path_factory.mktemp(case)
+    print(f"simulating the {what} case")
+    subprocess.run(["ngspice", "-b", str(CASES / f"{case}.sp")], cwd=folder, check=True, capture_output=True)
+    return folder / f"{case}.raw"
+
+
 @pytest.fixture(scope="module")
 def square_raw(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("square")
-    print("simulating the square-wave case")
-    subprocess.run(["ngspice", "-b", str(CASES / "square.sp")], cwd=folder, check=True, capture_output=True)
-    return folder / "square.raw"
+    return simulate(tmp_path_factory, "square", "square-wave")
 
 
 @pytest.fixture(scope="module")
@@ -187,10 +192,7 @@ def test_garbled_spice_number_fails(text):
 
 @pytest.fixture(scope="module")
 def windows_raw(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("windows")
-    print("simulating the pump-window case")
-    subprocess.run(["ngspice", "-b", str(CASES / "pump_windows.sp")], cwd=folder, check=True, capture_output=True)
-    return folder / "pump_windows.raw"
+    return simulate(tmp_path_factory, "pump_windows", "pump-window")
 
 
 @pytest.fixture
