@@ -283,6 +283,27 @@ proc core_drive::link_band {columns} {
     return [list [expr {$low + 0.3}] [expr {$high - 0.3}]]
 }
 
+# Take a PMOS's sources up onto a metal2 band over its top guard row, from left to far, and return the band
+proc core_drive::pull_up_band {p left far} {
+    set pcy [dict get $p cy]
+    strip_vias $p 0 [expr {$pcy + 0.25}] [expr {[strip_high $p] - 0.05}]
+    set band [list $left [expr {$pcy + 0.15}] $far [expr {[guard_row $p top] + 0.2}]]
+    rect metal2 {*}$band
+    guard_vias $p top
+    return $band
+}
+
+# Join an inverter column's gates on a metal1 riser at x, and strap the PMOS top pads
+proc core_drive::column_gate {p n riser} {
+    lassign [pad_row $n bottom] riser_low
+    lassign [pad_row $p bottom] _ riser_high
+    rect metal1 [expr {$riser - 0.2}] $riser_low [expr {$riser + 0.2}] $riser_high
+    gate_bar $p bottom $riser
+    gate_bar $n top $riser
+    gate_bar $n bottom $riser
+    pad_bar $p top
+}
+
 # Draw a chain of tapered inverters, each stage {PMOS width, NMOS width, fingers, pull-up rail, PMOS length,
 # NMOS fingers}, widths per finger
 # The pull-ups of stages whose output is low in power-down sit on VIND, the others on VIN, and every pull-down
@@ -330,24 +351,13 @@ proc core_drive::driver {cell stage_list} {
         set pcy [dict get $p cy]
 
         # Run the gate riser and bars
-        lassign [pad_row $n bottom] riser_low
-        lassign [pad_row $p bottom] _ riser_high
-        rect metal1 [expr {$riser - 0.2}] $riser_low [expr {$riser + 0.2}] $riser_high
-        gate_bar $p bottom $riser
-        gate_bar $n top $riser
-        gate_bar $n bottom $riser
-        pad_bar $p top
+        column_gate $p $n $riser
 
         # Take the NMOS sources down into the VSS band and the PMOS sources up to their rail
         set nlow [strip_low $n]
-        set phigh [strip_high $p]
         strip_vias $n 0 [expr {$nlow + 0.05}] [expr {$ncy - 0.25}]
         rect metal2 $left 3.9 $far [expr {$ncy - 0.15}]
-        strip_vias $p 0 [expr {$pcy + 0.25}] [expr {$phigh - 0.05}]
-        set pguard [guard_row $p top]
-        rect metal2 $left [expr {$pcy + 0.15}] $far [expr {$pguard + 0.2}]
-        guard_vias $p top
-        lappend pull_ups [list $left [expr {$pcy + 0.15}] $far [expr {$pguard + 0.2}] $rail]
+        lappend pull_ups [list {*}[pull_up_band $p $left $far] $rail]
 
         # Join the drains into the stage output
         strip_vias $n 1 [expr {$ncy + 0.25}] [expr {[strip_high $n] - 0.05}]
@@ -438,13 +448,7 @@ proc core_drive::p2r {{cell mamcp_core_p2r}} {
     # Run each column's gate riser and take its NMOS source to VSS
     foreach column $columns {
         lassign $column p n riser
-        lassign [pad_row $n bottom] riser_low
-        lassign [pad_row $p bottom] _ riser_high
-        rect metal1 [expr {$riser - 0.2}] $riser_low [expr {$riser + 0.2}] $riser_high
-        gate_bar $p bottom $riser
-        gate_bar $n top $riser
-        gate_bar $n bottom $riser
-        pad_bar $p top
+        column_gate $p $n $riser
         set ncy [dict get $n cy]
         strip_vias $n 0 [expr {[strip_low $n] + 0.05}] [expr {$ncy - 0.25}]
         rect metal2 [expr {min([strip_first $p], [strip_first $n]) - 0.2}] 3.9 \
@@ -460,10 +464,7 @@ proc core_drive::p2r {{cell mamcp_core_p2r}} {
     set left [expr {min([strip_first $p0], [strip_first $n0]) - 0.2}]
     set far [expr {max([strip_last $p0], [strip_last $n0]) + 0.2}]
     set pcy [dict get $p0 cy]
-    strip_vias $p0 0 [expr {$pcy + 0.25}] [expr {[strip_high $p0] - 0.05}]
-    rect metal2 $left [expr {$pcy + 0.15}] $far [expr {[guard_row $p0 top] + 0.2}]
-    guard_vias $p0 top
-    set vin_band [list $left [expr {$pcy + 0.15}] $far [expr {[guard_row $p0 top] + 0.2}]]
+    set vin_band [pull_up_band $p0 $left $far]
     strip_vias $n0 1 [expr {[dict get $n0 cy] + 0.25}] [expr {[strip_high $n0] - 0.05}]
     strip_vias $p0 1 [expr {[strip_low $p0] + 0.05}] [expr {$pcy - 0.25}]
     rect metal2 $left [expr {[dict get $n0 cy] + 0.15}] $far [expr {$pcy - 0.15}]
@@ -475,10 +476,7 @@ proc core_drive::p2r {{cell mamcp_core_p2r}} {
     set far1 [expr {max([strip_last $p1], [strip_last $n1]) + 0.2}]
     set far2 [expr {max([strip_last $p2], [strip_last $n2]) + 0.2}]
     set pcy1 [dict get $p1 cy]
-    strip_vias $p1 0 [expr {$pcy1 + 0.25}] [expr {[strip_high $p1] - 0.05}]
-    rect metal2 $left1 [expr {$pcy1 + 0.15}] $far1 [expr {[guard_row $p1 top] + 0.2}]
-    guard_vias $p1 top
-    set vind_band [list $left1 [expr {$pcy1 + 0.15}] $far1 [expr {[guard_row $p1 top] + 0.2}]]
+    set vind_band [pull_up_band $p1 $left1 $far1]
     set plow [expr {min([strip_low $p1], [strip_low $p2])}]
     strip_vias $p1 1 [expr {[strip_low $p1] + 0.05}] [expr {$pcy1 - 0.25}]
     strip_vias $p2 1 [expr {[strip_low $p2] + 0.05}] [expr {[dict get $p2 cy] - 0.25}]
