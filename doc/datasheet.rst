@@ -441,12 +441,15 @@ output capacitor at about 1.5 uA.
 Area
 ----
 
-The drawn core measures 704 by 339 um, 0.239 mm2 as signoff gives it (``mamcp_core.area_um2``), of which the three
-flying capacitors take 84 units of 30 by 30 um (doc/layout.rst). The routed sequencer's core is 881 um2 on a 40 by
-40 um die (``ctrl_flow``). The bias, oscillator, divider, phase generator and comparator are not drawn. Their MIM
-capacitors (the phase generator's 4 pF decoupling and delay capacitors, the comparator's) take about 2,600 um2, the
-comparator's res_high_po divider about 1,800 um2 and their transistors about 1,000 um2, which with wiring and guard
-rings is estimated at 0.015 mm2. The whole macro is therefore estimated at about 0.26 mm2.
+The drawn core measures 1050 by 437 um, @AREA@ mm2 as signoff gives it (``mamcp_core.area_um2``, @RUN@). The three
+flying capacitors take 84 units of 30 by 30 um, the VH doubler 12 and the rail capacitors above it 16
+(doc/layout.rst). The core grew from 704 by 339 um with the doubler's drivers, the header, the output switch's own
+cell, the rail capacitors and the precharge devices below the channel, and most of its area right of the doubler
+above the row is empty. The routed sequencer's core is 881 um2 on a 40 by 40 um die (``ctrl_flow``). The bias,
+oscillator, divider, phase generator, output-hold enable and comparator are not drawn. Their MIM capacitors (the
+phase generator's 4 pF decoupling and delay capacitors, the comparator's) take about 2,600 um2, the comparator's
+res_high_po divider about 1,800 um2 and their transistors about 1,000 um2, which with wiring and guard rings is
+estimated at 0.015 mm2. The whole macro is therefore estimated at about @WHOLE@ mm2.
 
 Crossings
 ---------

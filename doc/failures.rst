@@ -122,6 +122,10 @@ Extracted core dead at ss_cold and 0.9 V
    starts and is still rising through 2.28 to 2.31 V at 10 us, so the ``pump`` bench finds no settled value.
    At the crossings the same happens at ss and 70 C, where with low resistors and high MIM density the pump does
    not even start at 1.0 V and 100 uA (doc/crossings.rst).
+   The causes were the weak gate rail, the plates and stage nodes below VSS at the start, and S4 held on, each in an
+   entry below. With their fixes the pump starts from power-down with the load attached and settles at 2.75 V and
+   48.5 % at ss_cold, 0.9 V and 100 uA, and with 20 uA VOUT reaches 2.0 V in 3.26 us (``pump`` and ``wake``,
+   extracted core of a3a10e2).
 
 Stage nodes start below VIN after power-down
    The crossing runs of commit 320854f found the macro dead after power-down at ss and 70 C with low resistors and
