@@ -151,6 +151,8 @@ def main(arguments):
     parser.add_argument("--cores", type=int, help="cores for each run (default: the machine's cores over --jobs)")
     parser.add_argument("--record", action="store_true", help="run nothing, and write the record from the last runs")
     parser.add_argument("--runs", help="a sentence naming the runs, written under the record's header")
+    parser.add_argument("--partial", action="store_true",
+                        help="leave out of the record every point that has no run in the build folder")
     options = parser.parse_args(arguments)
     cores = options.cores or max(1, len(os.sched_getaffinity(0)) // options.jobs)
 
@@ -160,6 +162,9 @@ def main(arguments):
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         fresh = dict(zip(chosen, pool.map(lambda point: run(*point, options.build, cores), chosen)))
     points = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    if options.partial:
+        points = [(bench, corner) for bench, corner in points
+                  if (bench, corner) in fresh or (options.build / f"{bench}_{corner}" / "outcome.json").is_file()]
     results = [(bench, fresh.get((bench, corner)) or stored(bench, corner, options.build)) for bench, corner in points]
     RECORD.write_text(record(results, options.runs))
     print(f"wrote {RECORD}")

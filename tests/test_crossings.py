@@ -78,3 +78,16 @@ def test_run_without_a_table_is_a_failed_run(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings.subprocess, "run", lambda command, **_: Result())
     _, found = crossings.run("wake", "ff_cold", tmp_path, 1)
     assert found == [["wake bench", "", "", "", "ff_cold", "run failed: SIGNOFF ERROR: no netlist"]]
+
+
+def test_partial_record_keeps_only_the_points_that_were_run(tmp_path, monkeypatch):
+    folder = tmp_path / "pd_ff_cold"
+    folder.mkdir()
+    (folder / "outcome.json").write_text('{"printed": ["pd ff_cold: iin_ua=1.1"], "rows": [["r", "at most 2", "1.1", "uA", "ff_cold", "met"]]}')
+    monkeypatch.setattr(crossings, "RECORD", tmp_path / "crossings.rst")
+    crossings.main(["--record", "--partial", "--build", str(tmp_path), "--runs", "Runs of commit abc1234."])
+    text = (tmp_path / "crossings.rst").read_text()
+    assert "pd ff_cold: iin_ua=1.1" in text and "Runs of commit abc1234." in text
+    assert "not run yet" not in text and "``pump``" not in text
+    crossings.main(["--record", "--build", str(tmp_path)])
+    assert "not run yet" in (tmp_path / "crossings.rst").read_text()
