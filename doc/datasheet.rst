@@ -434,9 +434,9 @@ Liberty with a 5 % derate and a 100 ns clock, and routes with no violation.
 Power-down
 ----------
 
-In power-down at ff_hot and 1.1 V with the output unloaded the macro draws 1.17 uA from VIN (``pd``, the sign-off run of commit 927660c in a clean clone). The hd cells
-stay powered and draw 39 nA of it at ff_hot (``ctrl``). VOUT keeps the power-good divider, which discharges the
-output capacitor at about 1.5 uA.
+In power-down at ff_hot and 1.1 V with the output unloaded the macro draws @EPD@ from VIN (``pd``, @RUN@). The hd
+cells stay powered and draw 39 nA of it at ff_hot (``ctrl``). The bottom plates stay at VSS (``plate_max_v``). VOUT
+settles at @VPD@, where the power-good divider's current meets the output hold's subthreshold current.
 
 Area
 ----
@@ -454,18 +454,17 @@ estimated at 0.015 mm2. The whole macro is therefore estimated at about @WHOLE@ 
 Crossings
 ---------
 
-``make crossings`` ran every built row's bench once at ss with 0.9 V and 70 C and at ff with 1.1 V and 0 C, each with
-both pairings of resistors and MIM density (doc/crossings.rst, extracted core, runs of commit 320854f). Both ff
-crossings meet every row that the specification holds there, with VOUT of 2.95 to 3.95 V at 100 uA over 0.9 to
-1.1 V. The sequencer keeps its counts, the stress rows hold (3.69 V at most on a 5 V device), and a wake-up with
-VOUT between the comparator's thresholds raises PG at 3.73 V or more at all four crossings.
+The ``wake`` and ``pump`` benches were run once more at the two ss crossings, ss with 0.9 V and 70 C and each pairing
+of resistors and MIM density, on the extracted core as drawn at commit a3a10e2 (doc/crossings.rst, a partial record
+of those runs). The macro starts from power-down at both. At 1.0 V and 100 uA PG rises at 5.35 us with high
+resistors and 4.81 us with low resistors, and at 0.9 V and 20 uA VOUT reaches 2.0 V within 2.3 us. No stage node
+falls below -0.09 V. Started from power-down with the load attached, the pump holds @XFUNC@ at 0.9 V and 100 uA, and
+row b reads @XEFF@ at 1.0 V. The no-load current there is @XF@, because the pump clock follows the bias current,
+which follows 1/R (17.9 MHz with high resistors and @XCLK@ with low ones, against @TTCLK@ at tt).
 
-The ss crossings are where the macro fails. With low resistors and high MIM density it does not start from
-power-down even at 1.0 V (VOUT stays at 0.08 V, so rows c and d miss), at 0.9 V it collapses with the stage nodes
-started near their final levels, and row b reads 42.5 %, because the oscillator runs the pump at 23.9 MHz. With
-high resistors and low MIM density it starts at 1.0 V (PG at 6.92 us with 2.80 V) but not at 0.9 V and 20 uA, and
-gives 2.48 V at 0.9 V and 100 uA. Stage nodes that start below VIN are the cause found so far (doc/failures.rst).
-The stretch row for 0.8 V input misses at all four crossings. These misses stand in ``signoff/pending``.
+The earlier run of every built row at all four crossings (commit 320854f, before the header, the gate-rail drivers
+and the output hold) found both ff crossings within every row that the specification holds there. Those runs have
+not been repeated on this core.
 
 Integration
 -----------

@@ -198,6 +198,38 @@ Stage nodes below VSS at the start
    power-down PRE is low and VOUT is released. A load on VOUT then sees only the native's subthreshold current,
    which falls below 40 nA once VOUT is 0.2 V above VSS (the same sweep).
 
+No-load current through the changes
+   Each change to the gate rail, the plates and S4 was checked for its cost at no load at tt and 1.0 V. The
+   figures below are the whole circuit's input current with the schematic core and the estimated strays of the
+   time (``pump``), except where a run is named.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - No-load input current at tt
+      * - None (extracted core of 5d89c02)
+        - 265 uA
+      * - Native header in place of the footer, plates held at VSS
+        - 226.8 uA
+      * - Header-gate rectifiers of 1/1 um instead of wider ones
+        - the gate pump from 7 to 2 uA
+      * - Doubler plate drivers, BY on P1 (not kept)
+        - about 51 uA more than with BY on P2R
+      * - Doubler plate drivers with P2R, eight hold units, 50 um switches
+        - 228.5 uA
+      * - Gate rail near 3 VIN for the later switches (not kept)
+        - 34 uA more
+      * - S4's keeper phase from GH1, clamped to VOUT
+        - 225.4 uA, with the earlier gate rail
+      * - S4's keeper phase through a level shifter (not kept)
+        - about 30 uA more
+      * - Output hold and stage-node precharge, extracted core of a3a10e2
+        - @F@
+
+   Row f remains unmet. Most of the current still scales with the pump clock (doc/design_review.rst), which the
+   next changes to the bias and the oscillator have to address.
+
 Pump clock too fast at ss and 70 C with low resistors
    In the same crossing runs row b read 42.5 % at ss, 70 C and 1.0 V with low resistors and high MIM density
    (``pump``, extracted core). The beta multiplier's current follows n kT ln(8)/R, so the hot corner with low

@@ -297,7 +297,7 @@ def resistances(folder, header, elements, vdd, windows):
     Every group is read at the corner's input (tag a) and at LOW_SHARE of it (tag b), with the switch levels, the
     kick and the drivers' supply and gate drive scaled alike.
     """
-    header = channel(elements, DRIVER_SUPPLY, DRIVER_RAIL, gate=HEADER_GATE)
+    native = channel(elements, DRIVER_SUPPLY, DRIVER_RAIL, gate=HEADER_GATE)
     drivers = {}
     for plate in PLATES:
         up, down = channel(elements, plate, DRIVER_RAIL), channel(elements, plate, DRIVER_GROUND)
@@ -320,7 +320,7 @@ def resistances(folder, header, elements, vdd, windows):
         for plate, (up, down, drive) in drivers.items():
             name = f"{plate}u{tag}"
             groups += [f"vhg_{name} hg_{name} 0 {2 * share * vdd:.6g}"]
-            groups += probe(name, share * vdd, 0, up + header, {DRIVER_SUPPLY: f"h_{name}", DRIVER_RAIL: f"r_{name}",
+            groups += probe(name, share * vdd, 0, up + native, {DRIVER_SUPPLY: f"h_{name}", DRIVER_RAIL: f"r_{name}",
                                                                 plate: f"d_{name}", drive: f"g_{name}",
                                                                 HEADER_GATE: f"hg_{name}"})
             names.append(name)
