@@ -128,13 +128,14 @@ because at ss_cold a pg_q set at power-up outlived the clear while VIN ramped up
 Performance
 -----------
 
-Every transistor figure in this section comes from one ``signoff run signoff/mamcp.toml`` (the sign-off run of commit 927660c in a clean clone), in which the
+Every transistor figure in this section comes from one ``signoff run signoff/mamcp.toml`` (the clean-clone sign-off run of commit fbb83d4), in which the
 pump core is the netlist extracted from its layout, the sequencer is the kit's transistor netlists of its routed
 cells with estimated junctions and the routed wiring, and the other blocks are schematics with the top level's
-estimated wire loads and the substrate PNPs of ``benches/substrate.inc``. The pump figures are the ``pump`` bench's,
-averaged over whole clock periods by ``mamcp/pump_post.py`` once the output has settled. Model figures come from the
-``model`` bench of the same run. Each row is marked with its source: extracted (the extracted core in the whole
-circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD) or model.
+estimated wire loads, the substrate PNPs and the well junctions of ``benches/substrate.inc``. The pump figures are
+the ``pump`` bench's, averaged over whole clock periods by ``mamcp/pump_post.py`` once the output has settled, from a
+start with the pump stopped and the load attached. Model figures come from the ``model`` bench of the same run. Each
+row is marked with its source: extracted (the extracted core in the whole circuit), schematic (a block alone on its
+schematic), logic (Icarus or OpenROAD) or model.
 
 .. list-table:: Results over the corners tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C) and ff_hot (1.1 V, 70 C)
    :header-rows: 1
@@ -147,39 +148,39 @@ circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD)
      - Source
    * - Function at typical, VOUT at 1.0 V and 100 uA
      - at least 2.7 V
-     - 3.45 V
+     - 3.42 V
      -
      -
      - extracted
    * - Function over 0.9 to 1.1 V, VOUT at 100 uA (worst input)
      - at least 2.7 V
-     - 2.80 V
-     - **2.28 V at 10 us, not settled, unmet**
-     - 3.03 V
+     - 2.88 V
+     - 2.75 V
+     - 3.00 V
      - extracted
    * - a, VOUT at 1.0 V and 100 uA
      - at least 2.7 V
-     - 3.45 V
+     - 3.42 V
      - 3.30 V
-     - 3.49 V
+     - 3.46 V
      - extracted
    * - b, efficiency at 1.0 V and 100 uA
      - at least 45 %
-     - 51.7 %
-     - 52.2 %
-     - 53.3 %
+     - 48.4 %
+     - 49.3 %
+     - 49.9 %
      - extracted
    * - c, PD falling to PG rising, 1.0 V and 100 uA
      - at most 10 us
-     - 5.40 us
-     - 9.19 us
-     - 4.41 us
+     - 4.74 us
+     - 6.93 us
+     - 4.42 us
      - extracted
    * - c, VOUT when PG first rises
      - at least 2.4 V
-     - 2.86 V
-     - 2.74 V
-     - 3.46 V
+     - 3.40 V
+     - 3.27 V
+     - 3.43 V
      - extracted
    * - c, PG rising threshold, 30 mismatch samples
      - at least 2.4 V
@@ -189,25 +190,25 @@ circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD)
      - schematic
    * - c, VOUT when PG first rises after power-up with PG set
      - at least 2.4 V
-     - 2.79 V
-     - 2.77 V
-     - 3.47 V
+     - 3.40 V
+     - 3.30 V
+     - 3.43 V
      - extracted
    * - d, PD falling to VOUT at 2.0 V, 0.9 V and 20 uA
      - at most 20 us
-     - 5.44 us
-     - **never, unmet**
-     - 2.01 us
+     - 1.91 us
+     - 3.26 us
+     - 1.53 us
      - extracted
    * - e, power-down input current, 1.1 V, unloaded
      - at most 2 uA
      -
      -
-     - 1.17 uA
+     - 1.31 uA
      - extracted
    * - f, no-load input current at 1.0 V
      - at most 220 uA
-     - **265 uA, unmet**
+     - **303 uA, unmet**
      -
      -
      - extracted
@@ -215,13 +216,13 @@ circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD)
      - at most 1.95 V
      -
      -
-     - 1.63 V
+     - 1.64 V
      - extracted
    * - g, largest voltage across a 5 V device, 1.1 V
      - at most 5.5 V
      -
      -
-     - 3.43 V
+     - 4.37 V
      - extracted
    * - Bias start-up after PD falls
      - at most 2 us
@@ -231,21 +232,21 @@ circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD)
      - schematic
    * - Model against transistors, VOUT at 1.0 V and 100 uA
      - at most 3 %
-     - 0.10 %
-     - 0.30 %
-     - 0.36 %
+     - 0.62 %
+     - 1.50 %
+     - 0.42 %
      - model
    * - Ripple at 1.0 V and 100 uA (stretch)
      - at most 80 mV
-     - 33.2 mV
-     - 38.0 mV
+     - 33.4 mV
+     - 37.9 mV
      - 41.2 mV
      - model
    * - PD falling to VOUT at 2.0 V, 0.8 V and 20 uA (stretch)
      - at most 20 us
+     - 3.12 us
      - never
-     - never
-     - 9.83 us
+     - 2.03 us
      - extracted
    * - Sequencer testbench failures and unknown outputs
      - 0
@@ -255,7 +256,7 @@ circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD)
      - logic
    * - Sequencer setup and hold slack, 5 % derate
      - at least 0 ns
-     - 91.5 ns and 0.20 ns
+     - 91.6 ns and 0.20 ns
      -
      -
      - logic
@@ -269,15 +270,20 @@ circuit), schematic (a block alone on its schematic), logic (Icarus or OpenROAD)
 The corners are those of the rows. Where a row names its own input (1.0 V for rows a to c), it is run at that input
 with each corner's process, temperature and passives.
 
-At 0.9 V input and 100 uA VOUT is 2.80 V at tt and 3.03 V at ff_hot. At ss_cold and 0.9 V the extracted core does
-not hold its output. VOUT drops to about 2.05 V when the load starts and recovers only slowly, to 2.28 V at 10 us
-(read from that run's waveform), so the pump bench finds no settled value, and with 20 uA VOUT reaches only 0.21 V. At 1.1 V VOUT is 3.89 V at tt, 3.81 V at ss_cold and 3.88 V at ff_hot. With no load at tt the
-macro draws 265 uA, with VOUT at 3.91 V, against the 220 uA of the specification.
+At 0.9 V input and 100 uA VOUT is 2.88 V at tt, 2.75 V at ss_cold and 3.00 V at ff_hot, and at 1.1 V it is 3.86,
+3.79 and 3.86 V. With no load at tt the macro draws 303 uA with VOUT at 3.90 V, against the 220 uA of the specification.
+The pump clock at 1.0 V is 18.1 MHz at tt, 16.0 MHz at ss_cold and 14.0 MHz at ff_hot.
+
+In every pump run S4's gate comes within 187 mV of VOUT in each of S4's off windows (``k4_off_mv``, 135 to 187 mV),
+and the substrate takes under 0.01 % of the load charge. VH stays 0.13 to 0.17 V below 2 VIN on average, and its
+lowest point is 0.17 to 0.23 V below (``vh_min_v``), so at 1.1 V and at ss_cold and 1.0 V it dips up to 31 mV
+further than the 0.2 V that the gate rail was sized for. The stage nodes stay above -0.24 V from power-down
+(``node_min_v``, lowest at ss_cold, 1.0 V and 100 uA).
 
 .. figure:: ripple_tt.png
 
-   VOUT over three pump periods at tt with 100 uA (``pump``, extracted core, the sign-off run of commit 6da6c83,
-   drawn by ``python3 -m mamcp.plots ripple`` from its run folder). S4 feeds the output during P1 only.
+   VOUT over three pump periods at tt with 100 uA (``pump``, extracted core, the clean-clone sign-off run of commit
+   fbb83d4, drawn by ``python3 -m mamcp.plots ripple`` from its run folder). S4 feeds the output during P1 only.
 
 Averaged model
 --------------
@@ -294,7 +300,7 @@ oscillator and phase generator at the input and at 0.8 of it, the flying and str
 core's netlist, each switch's on-resistance at its kicked gate level, and the overhead and switch windows from a
 no-load run of the core on the phase generator. It then runs the whole circuit at 1.0 V and 100 uA for comparison.
 
-.. list-table:: Model against the extracted transistors at 1.0 V and 100 uA (``model``, the sign-off run of commit 927660c in a clean clone)
+.. list-table:: Model against the extracted transistors at 1.0 V and 100 uA (``model``, ``signoff sim`` at each corner on a clean clone of commit d14f3c9)
    :header-rows: 1
 
    * - Figure
@@ -302,34 +308,35 @@ no-load run of the core on the phase generator. It then runs the whole circuit a
      - ss_cold
      - ff_hot
    * - VOUT, model
-     - 3.453 V
-     - 3.313 V
-     - 3.481 V
+     - 3.443 V
+     - 3.352 V
+     - 3.444 V
    * - VOUT, transistors
-     - 3.450 V
+     - 3.422 V
      - 3.303 V
-     - 3.494 V
+     - 3.458 V
    * - Efficiency, model and transistors
-     - 51.9 and 51.7 %
-     - 53.3 and 52.2 %
-     - 53.2 and 53.3 %
+     - 48.9 and 48.4 %
+     - 50.6 and 49.3 %
+     - 49.7 and 49.9 %
    * - Ripple, model and transistors
-     - 33.2 and 37.8 mV
-     - 38.0 and 45.3 mV
-     - 41.2 and 43.4 mV
+     - 33.4 and 43.2 mV
+     - 37.9 and 52.6 mV
+     - 41.2 and 46.9 mV
    * - Pump clock at 1.0 V
      - 18.2 MHz
      - 16.0 MHz
      - 14.1 MHz
    * - Slow and fast switching resistance
-     - 3.09 and 3.87 kohm
-     - 3.96 and 4.94 kohm
-     - 3.57 and 3.01 kohm
+     - 3.09 and 3.99 kohm
+     - 3.96 and 4.42 kohm
+     - 3.57 and 3.55 kohm
 
 .. figure:: model_vout.png
 
-   VOUT of the averaged model against load at 1.0 V and against input at 100 uA, one line a corner (``make
-   sweeps``, which runs ``python3 -m mamcp.sweeps`` on the ``model`` bench's parameters of the last sign-off run).
+   VOUT of the averaged model against load at 1.0 V and against input at 100 uA, one line a corner (``python3 -m
+   mamcp.sweeps`` on the parameters of the ``model`` bench runs of commit d14f3c9, as ``make sweeps`` does on the
+   last sign-off run).
    Points where the model's VOUT is not above the input are left out.
 
 .. figure:: model_efficiency.png
@@ -340,23 +347,24 @@ no-load run of the core on the phase generator. It then runs the whole circuit a
 
    Peak-to-peak ripple of the averaged model on 100 pF (``make sweeps``).
 
-The model is an average and cannot show a pump that fails to start or collapses. At ss_cold and 0.9 V it gives
-about 2.6 V at 100 uA, where the extracted transistors are at 2.28 V and still rising after 10 us, and the curves there stand for a pump that is
-running. Two sweep points were checked against the whole circuit at tt (``pump`` with ``--at``). At 1.0 V and 200 uA the
-model gives 2.960 V against 3.015 V on the transistors (1.9 % low), and at 0.9 V and 50 uA 3.218 V against 3.121 V
-(3.1 % high), because the pump clock peaks near 0.9 V above the line through the two clock runs. At 0.8 V and 50 uA
-the transistors collapse after the load arrives, while the model gives 2.49 V, so the model does not hold at 0.8 V.
-The model's ripple leaves out S4's current pulse and reads 10 to 20 % under the transistors.
+The model is an average and cannot show a pump that fails to start or collapses. At 0.9 V and 100 uA it gives
+2.95 V at tt, 2.79 V at ss_cold and 3.03 V at ff_hot, against 2.88, 2.75 and 3.00 V on the extracted transistors
+(``pump``), so it reads 0.8 to 2.4 % high there. Two sweep points were checked against the whole circuit at tt
+(``pump`` with ``--at``) on the core before its redraw, and have not been repeated on this one. At 1.0 V and 200 uA
+that model gave 2.960 V against 3.015 V on the transistors (1.9 % low), and at 0.9 V and 50 uA 3.218 V against
+3.121 V (3.1 % high), because the pump clock peaks near 0.9 V above the line through the two clock runs. The model's
+ripple leaves out S4's current pulse and reads under the transistors.
 
 Wake-up and power-good
 ----------------------
 
 .. figure:: wake_tt.png
 
-   Wake-up at tt with 100 uA (``wake``, extracted core, the sign-off run of commit 6da6c83, drawn by ``python3 -m
-   mamcp.plots wake`` from its run folder). PD falls at 0.1 us, the pump starts near 1.2 us, and PG rises at 5.4 us.
+   Wake-up at tt with 100 uA (``wake``, extracted core, the clean-clone sign-off run of commit fbb83d4, drawn by ``python3 -m mamcp.plots wake`` from its
+   run folder). PD falls at 0.1 us, and the output hold lifts VOUT to 0.7 V. RUN rises at 0.87 us and releases
+   the hold, the pump takes over from 1.1 us, and PG rises at 4.84 us.
 
-.. list-table:: Wake-up and power-good (``wake``, ``pgth``, ``powerup``, ``rewake``, the sign-off run of commit 927660c in a clean clone)
+.. list-table:: Wake-up and power-good (``wake``, ``pgth``, ``powerup``, ``rewake``, the clean-clone sign-off run of commit fbb83d4)
    :header-rows: 1
 
    * - Figure
@@ -364,25 +372,29 @@ Wake-up and power-good
      - ss_cold
      - ff_hot
    * - PD falling to PG rising, 1.0 V, 100 uA
-     - 5.40 us
-     - 9.19 us
-     - 4.41 us
+     - 4.74 us
+     - 6.93 us
+     - 4.42 us
    * - PD falling to VOUT at 2.0 V, 1.0 V, 100 uA
-     - 2.09 us
-     - 4.65 us
-     - 1.81 us
+     - 1.62 us
+     - 2.44 us
+     - 1.56 us
+   * - Lowest stage node after PD falls, 1.0 V, 100 uA
+     - -0.03 V
+     - -0.24 V
+     - -0.01 V
    * - PD falling to VOUT at 2.0 V, 0.9 V, 20 uA
-     - 5.44 us
-     - never (unmet)
-     - 2.01 us
+     - 1.91 us
+     - 3.26 us
+     - 1.53 us
    * - Charge lost to the substrate during that wake-up
-     - 2.6 nC
-     - 7.7 nC
-     - 0.8 nC
+     - 52 pC
+     - 68 pC
+     - 71 pC
    * - VOUT when PG rises after a wake-up with VOUT at 2.5 V
      - 3.88 V
-     - 3.80 V
-     - 3.87 V
+     - 3.86 V
+     - 3.85 V
    * - PG rising threshold, 30 mismatch samples
      - 2.518 to 2.575 V
      -
@@ -428,20 +440,20 @@ three to four divided clocks, about 0.6 to 0.9 us at tt.
 
 Below about 0.85 V at ss_cold the hd cells no longer follow the divided clock, and at 0.8 V RUN never rises. The
 kit's Liberty stops at 1.28 V, so these transistor runs are the timing evidence at the macro's own supply. The flow
-(``ctrl_flow``) meets setup with 91.5 ns and hold with 0.20 ns of slack over the ss_n40C_1v28 and ff_n40C_1v95
+(``ctrl_flow``) meets setup with 91.6 ns and hold with 0.20 ns of slack over the ss_n40C_1v28 and ff_n40C_1v95
 Liberty with a 5 % derate and a 100 ns clock, and routes with no violation.
 
 Power-down
 ----------
 
-In power-down at ff_hot and 1.1 V with the output unloaded the macro draws @EPD@ from VIN (``pd``, @RUN@). The hd
+In power-down at ff_hot and 1.1 V with the output unloaded the macro draws 1.31 uA from VIN (``pd``, the clean-clone sign-off run of commit fbb83d4). The hd
 cells stay powered and draw 39 nA of it at ff_hot (``ctrl``). The bottom plates stay at VSS (``plate_max_v``). VOUT
-settles at @VPD@, where the power-good divider's current meets the output hold's subthreshold current.
+settles at 0.17 V, where the power-good divider's current meets the output hold's subthreshold current.
 
 Area
 ----
 
-The drawn core measures 1050 by 437 um, @AREA@ mm2 as signoff gives it (``mamcp_core.area_um2``, @RUN@). The three
+The drawn core measures 1050 by 437 um, 0.460 mm2 as signoff gives it (``mamcp_core.area_um2``, the sign-off run of signoff/mamcp_core.toml on a clean clone of commit d14f3c9). The three
 flying capacitors take 84 units of 30 by 30 um, the VH doubler 12 and the rail capacitors above it 16
 (doc/layout.rst). The core grew from 704 by 339 um with the doubler's drivers, the header, the output switch's own
 cell, the rail capacitors and the precharge devices below the channel, and most of its area right of the doubler
@@ -449,7 +461,7 @@ above the row is empty. The routed sequencer's core is 881 um2 on a 40 by 40 um 
 oscillator, divider, phase generator, output-hold enable and comparator are not drawn. Their MIM capacitors (the
 phase generator's 4 pF decoupling and delay capacitors, the comparator's) take about 2,600 um2, the comparator's
 res_high_po divider about 1,800 um2 and their transistors about 1,000 um2, which with wiring and guard rings is
-estimated at 0.015 mm2. The whole macro is therefore estimated at about @WHOLE@ mm2.
+estimated at 0.015 mm2. The whole macro is therefore estimated at about 0.475 mm2.
 
 Crossings
 ---------
@@ -458,9 +470,11 @@ The ``wake`` and ``pump`` benches were run once more at the two ss crossings, ss
 of resistors and MIM density, on the extracted core as drawn at commit a3a10e2 (doc/crossings.rst, a partial record
 of those runs). The macro starts from power-down at both. At 1.0 V and 100 uA PG rises at 5.35 us with high
 resistors and 4.81 us with low resistors, and at 0.9 V and 20 uA VOUT reaches 2.0 V within 2.3 us. No stage node
-falls below -0.09 V. Started from power-down with the load attached, the pump holds @XFUNC@ at 0.9 V and 100 uA, and
-row b reads @XEFF@ at 1.0 V. The no-load current there is @XF@, because the pump clock follows the bias current,
-which follows 1/R (17.9 MHz with high resistors and @XCLK@ with low ones, against @TTCLK@ at tt).
+falls below -0.09 V. Row a holds at 3.29 and 3.30 V. With high resistors and low MIM density the pump holds 2.73 V
+at 0.9 V and 100 uA and row b reads 46.3 %. With low resistors and high MIM density the oscillator runs the pump at
+23.8 MHz against 18.1 MHz at tt, so VOUT at 0.9 V and 100 uA is 2.69 V, 10 mV under the function row's limit, and
+row b reads 40.3 %. The no-load current is 304 uA with high resistors at 17.9 MHz. Both misses stand in
+``signoff/pending``.
 
 The earlier run of every built row at all four crossings (commit 320854f, before the header, the gate-rail drivers
 and the output hold) found both ff crossings within every row that the specification holds there. Those runs have
@@ -492,6 +506,6 @@ Input
 Open items
 ----------
 
-The rows that the extracted core misses (the function row at ss_cold and 0.9 V, row d at ss_cold, row f at tt)
-stand in ``signoff/pending`` with their three attempts, as do the misses at the ss crossings.
-The stretch row for 0.8 V input is unmet.
+Row f is unmet at tt (303 uA against 220 uA) and stands in ``signoff/pending`` with its attempts, as does the gate
+rail's dip of up to 0.23 V below 2 VIN at 1.1 V. At ss_cold the sequencer stops below about 0.85 V, so the stretch
+row for 0.8 V input is unmet there, while at tt and ff_hot VOUT reaches 2.0 V from 0.8 V in 3.12 and 2.03 us.

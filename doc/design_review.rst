@@ -256,7 +256,7 @@ condition on any node.
        RUN is high, so that the plates never sit high together in a phase gap. VH has eight hold units along the
        gate lines.
      - ``pump`` and ``wake`` print ``vh_min_v``, the lowest VH from 2 us after RUN, which must stay within 0.2 V of
-       2 VIN.
+       2 VIN. It dips up to 0.23 V below at 1.1 V, which stands in ``signoff/pending``.
    * - The bottom plates floated up to VIN in power-down behind the drivers' open footer, and knocked N2 and N3
        below VSS when RUN closed it.
      - high

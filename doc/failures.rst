@@ -168,6 +168,13 @@ VH short of 2 VIN at ss_cold
    complement of P2 while RUN is high. With two hold units VH dipped at the gate lines' edges far from them, so
    there are eight along the lines.
 
+VH a little short at 1.1 V
+   With its own drivers and eight hold units VH stays 0.13 to 0.17 V below 2 VIN on average in every pump run, but
+   its lowest point, at the gate lines' edges, is 0.21 to 0.23 V below at 1.1 V at every corner and at ss_cold and
+   1.0 V (``pump``, ``vh_min_v``, the clean-clone sign-off run of commit fbb83d4). The rows that the rail serves
+   are met. More hold capacitance would cut the dips but slow the start, and a larger doubler would raise the mean
+   at the cost of no-load current. Neither has been tried, and the item stands in ``signoff/pending``.
+
 Too little overdrive on the switches
    With VH held, the kick of 100 um switches through 0.58 pF still left them near their threshold at ss_cold and
    0.9 V. S1 to S3 are now 50 um, so the same boost capacitor kicks the gate by 0.87 of VH, and S4, whose well
@@ -225,17 +232,22 @@ No-load current through the changes
       * - S4's keeper phase through a level shifter (not kept)
         - about 30 uA more
       * - Output hold and stage-node precharge, extracted core of a3a10e2
-        - @F@
+        - 303 uA
 
-   Row f remains unmet. Most of the current still scales with the pump clock (doc/design_review.rst), which the
-   next changes to the bias and the oscillator have to address.
+   The drawn core thus draws 38 uA more than the core of 5d89c02, and about 75 uA more than the schematic figures
+   above. The supplies were not split in a run of the drawn core, so the share of each part is not measured. The
+   likely contributors are the doubler's larger drivers, S4's 1.25 pF boost capacitor and the plate drivers'
+   second rail, whose wiring the schematic estimates lacked. At 303 uA and 18.1 MHz the current is about 17 uA
+   per MHz of pump clock, so it still scales with the clock (doc/design_review.rst). Row f remains unmet.
 
 Pump clock too fast at ss and 70 C with low resistors
    In the same crossing runs row b read 42.5 % at ss, 70 C and 1.0 V with low resistors and high MIM density
    (``pump``, extracted core). The beta multiplier's current follows n kT ln(8)/R, so the hot corner with low
    resistors runs the pump at 23.9 MHz against 18.2 MHz at tt, and the overhead that scales with the clock lifts the
-   no-load input current to 354 uA. No fix is in the design yet. Two options have not been tried: a bias whose
-   current depends less on the resistor corner, and a timing capacitor that tracks the flying capacitors' density.
+   no-load input current to 354 uA. On the redrawn core with the output hold the same crossing gives 40.3 % at
+   23.8 MHz, and 2.69 V at 0.9 V and 100 uA, 10 mV under the function row's limit (``pump``, core as drawn at
+   a3a10e2). No fix is in the design yet. Two options have not been tried: a bias whose current depends less on
+   the resistor corner, and a timing capacitor that tracks the flying capacitors' density.
 
 Bias and oscillator
 -------------------

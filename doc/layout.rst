@@ -8,7 +8,11 @@ and ``layout/core_head.tcl`` and wires them with painted metal and vias. The lay
 ``cells/mamcp_core.spice`` and simulates its extracted netlist, and ``signoff/mamcp.toml`` runs every whole-circuit
 bench on that extracted netlist.
 
-@SIGNOFF@
+``signoff run signoff/mamcp_core.toml`` on a clean clone of commit d14f3c9 ended in SIGNOFF PASS: zero DRC errors in
+the kit's KLayout deck and Magic's full rules, an LVS match, the core's row a met at every corner on the extracted
+netlist (3.28 V at ss_cold, 3.47 V at ff_hot), and both planted faults caught. A wiring slip in the layout script
+was caught by LVS, and a flying-capacitor unit count of 12 instead of 28 by the core's row at ss_cold (2.61 V).
+Antennas, density and electromigration were not checked.
 
 .. figure:: core_layout.png
 

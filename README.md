@@ -7,7 +7,9 @@ power manager duty-cycle it, and a power-good flag tells it when the output is u
 The pump is a three-stage Dickson pump on MIM flying capacitors. Its four charge-transfer switches are 5 V PMOS
 devices whose wells sit on the node that each one charges. Each switch gate is kicked down by a 0 to 2 VIN gate line
 through a boost capacitor, and a keeper ties it to its well outside the switch window, so that the switch is off
-before either of its plates moves. The input is the only supply. The pump core is drawn in Magic, and every whole-circuit bench
+before either of its plates moves. The input is the only supply. Between PD falling and RUN rising, PRE, a NOR of PD
+and RUN (`cells/mamcp_pre.spice`), turns on native devices in the core that hold VOUT near VIN and precharge the stage
+nodes, so that the pump starts into a charged output. The pump core is drawn in Magic, and every whole-circuit bench
 simulates its extracted netlist.
 
 ```
@@ -30,57 +32,63 @@ block runs at each corner and carries the load and input sweeps.
 
 ## Results
 
-Every figure below comes from the two sign-off runs of `.ci/run` on a clean clone of commit 927660c with an empty
-home folder. `signoff run signoff/mamcp.toml` ended in SIGNOFF OPEN, with every failed item in `signoff/pending`, and
-`signoff run signoff/mamcp_core.toml` in SIGNOFF PASS. `.ci/run` took 3335 s.
+Every transistor figure below comes from the clean-clone `.ci/run` of commit fbb83d4 with an empty home folder,
+which took 5583 s. Its `signoff run signoff/mamcp.toml` ended in SIGNOFF FAIL. Every row was met or stands in
+`signoff/pending`, except the model's agreement row, which was not measured, because the model bench stopped on a bug
+in its on-resistance deck. Commit d14f3c9 fixes that bug and changes no circuit. The model rows come from `signoff
+sim signoff/mamcp.toml model` at each corner on a clean clone of d14f3c9, and the core configuration's rows from
+`signoff run signoff/mamcp_core.toml` on another clean clone of d14f3c9, which ended in SIGNOFF PASS. A whole `.ci/run`
+of d14f3c9 was started and stopped before its end, so no single run of the current commit covers every row.
 The pump core is the netlist extracted from its layout, the sequencer is the kit's transistor netlists of its routed
 cells, and the other blocks are schematics with the top level's estimated wire loads. signoff's own table calls every
 row of the first configuration "on the schematic", because its other blocks are not drawn. Each row is the worst over
 the corners tt (1.0 V, 27 C), ss_cold (0.9 V, 0 C, high R, low MIM) and ff_hot (1.1 V, 70 C, low R, high MIM), except
-where the specification names one corner. doc/datasheet.rst gives every corner.
+where the specification names one corner. Every steady-state figure is read from a run that starts with the pump
+stopped and the load attached, with no initial condition on any node. doc/datasheet.rst gives every corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Whole circuit at typical, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.45 V | tt | extracted |
-| Mean VOUT at 100 uA over 0.9 to 1.1 V input | at least 2.7 V | **2.28 V at 10 us, not settled, unmet** | ss_cold, 0.9 V | extracted |
+| Whole circuit at typical, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.42 V | tt | extracted |
+| Mean VOUT at 100 uA over 0.9 to 1.1 V input | at least 2.7 V | 2.75 V | ss_cold, 0.9 V | extracted |
 | a, mean VOUT at 1.0 V and 100 uA | at least 2.7 V | 3.30 V | ss_cold | extracted |
-| a, the core alone on the phase generator (core configuration) | at least 2.7 V | met | every corner | extracted |
-| b, efficiency at 1.0 V and 100 uA | at least 45 % | 51.7 % | tt | extracted |
-| c, PD falling to PG rising | at most 10 us | 9.19 us | ss_cold | extracted |
-| c, VOUT when PG first rises | at least 2.4 V | 2.74 V | ss_cold | extracted |
+| a, the core alone on the phase generator (core configuration) | at least 2.7 V | 3.28 V | ss_cold | extracted |
+| b, efficiency at 1.0 V and 100 uA | at least 45 % | 48.4 % | tt | extracted |
+| c, PD falling to PG rising | at most 10 us | 6.93 us | ss_cold | extracted |
+| c, VOUT when PG first rises | at least 2.4 V | 3.27 V | ss_cold | extracted |
 | c, PG threshold over 30 mismatch samples | at least 2.4 V | 2.518 V | tt, sample 23 | schematic |
-| c, VOUT when PG first rises after power-up with PG set | at least 2.4 V | 2.77 V | ss_cold | extracted |
-| d, PD falling to VOUT at 2.0 V, 0.9 V and 20 uA | at most 20 us | **never, unmet** | ss_cold | extracted |
-| e, power-down input current at 1.1 V | at most 2 uA | 1.17 uA | ff_hot | extracted |
-| f, no-load input current at 1.0 V | at most 220 uA | **265 uA, unmet** | tt | extracted |
-| g, largest terminal-pair voltage of a 1.8 V device | at most 1.95 V | 1.63 V | ff_hot | extracted |
-| g, largest terminal-pair voltage of a 5 V device | at most 5.5 V | 3.43 V | ff_hot | extracted |
+| c, VOUT when PG first rises after power-up with PG set | at least 2.4 V | 3.30 V | ss_cold | extracted |
+| d, PD falling to VOUT at 2.0 V, 0.9 V and 20 uA | at most 20 us | 3.26 us | ss_cold | extracted |
+| e, power-down input current at 1.1 V | at most 2 uA | 1.31 uA | ff_hot | extracted |
+| f, no-load input current at 1.0 V | at most 220 uA | **303 uA, unmet** | tt | extracted |
+| g, largest terminal-pair voltage of a 1.8 V device | at most 1.95 V | 1.64 V | ff_hot | extracted |
+| g, largest terminal-pair voltage of a 5 V device | at most 5.5 V | 4.37 V | ff_hot | extracted |
 | Bias start-up after PD falls | at most 2 us | 1.08 us | ss_cold | schematic |
 | Bias start-up after a 100 us VIN ramp | at most 2 us | 0 us | every corner | schematic |
-| Model against the transistors, VOUT at 1.0 V and 100 uA | at most 3 % | 0.36 % | ff_hot | model |
+| Model against the transistors, VOUT at 1.0 V and 100 uA | at most 3 % | 1.50 % | ss_cold | model |
 | Ripple at 1.0 V and 100 uA (stretch) | at most 80 mV | 41.2 mV | ff_hot | model |
-| PD falling to VOUT at 2.0 V, 0.8 V and 20 uA (stretch) | at most 20 us | **never, unmet** | tt, ss_cold | extracted |
+| PD falling to VOUT at 2.0 V, 0.8 V and 20 uA (stretch) | at most 20 us | **never, unmet** | ss_cold | extracted |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0 and 0 | | logic |
-| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 91.5 and 0.20 ns | | logic |
+| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 91.6 and 0.20 ns | | logic |
 | Sequencer route violations | 0 | 0 | | logic |
-| PG after a wake-up with VOUT between the thresholds (own row) | at least 2.52 V | 3.80 V | ss_cold | extracted |
+| PG after a wake-up with VOUT between the thresholds (own row) | at least 2.52 V | 3.85 V | ff_hot | extracted |
 | Smallest phase-generator gap over 20 mismatch samples (own row) | at least 1 ns | 1.49 ns | tt, sample 19 | schematic |
 
-The drawn core cannot hold its output at ss_cold and 0.9 V. With 100 uA VOUT drops to about 2.05 V and is still
-rising through 2.28 V after 10 us, and with 20 uA it never starts, while the same input at tt and ff_hot gives 2.80 V
-and 3.03 V at 100 uA. The extracted core also draws 265 uA at no
-load against 220 uA. These rows stand in `signoff/pending` with their three attempts, and doc/failures.rst and
-doc/layout.rst give the causes found so far. The four planted faults (a layout wiring slip, a short flying capacitor,
-a shortened phase-gap delay that moves the model's switch duty, and an early power-good count in the RTL) are
-`[[fault]]` entries. The core configuration's run caught its two. The other two were caught in runs of a patched
-copy, the RTL slip by the testbench (74,052 failures) and the delay slip by the phase-gap row (0.77 ns at tt),
-and signoff's own check of them runs in `.ci/run`.
+The pump starts from power-down and holds its output at every corner, from a run that starts with the pump stopped
+and the load attached. Between PD falling and RUN rising, native devices hold VOUT near VIN and precharge the stage
+nodes, so no stage node falls more than 0.24 V below VSS at the start. The extracted core draws 303 uA at no load
+against 220 uA, which stands in `signoff/pending` with its attempts, and doc/failures.rst gives what each change
+cost there. At 0.8 V and ss_cold the sequencer's hd cells do not follow their clock, so RUN never rises there. The
+four planted faults (a layout wiring slip, a short flying capacitor, a shortened phase-gap delay that moves the
+model's switch duty, and an early power-good count in the RTL) are `[[fault]]` entries. The core configuration's run
+caught its two, and the other two were caught by the fault runs of `signoff/mamcp.toml` in the same `.ci/run` of
+fbb83d4. The gate rail VH dips up to 0.23 V below 2 VIN at 1.1 V, beyond the 0.2 V that it was sized for, although
+every row that it serves is met. That also stands in `signoff/pending`.
 
-`make crossings` ran every built row's bench once at ss with 0.9 V and 70 C and at ff with 1.1 V and 0 C, each with
-both resistor and capacitor pairings (doc/crossings.rst, extracted core, runs of commit 320854f). The ff crossings
-meet every row. At ss with low resistors
-and high MIM density the macro does not start from power-down and row b reads 42.5 %, and at ss with the other
-pairing it does not start at 0.9 V with 20 uA. These misses stand in `signoff/pending`.
+The `wake` and `pump` benches were run again at the two ss crossings at 70 C on this core (doc/crossings.rst, a
+partial record). The macro starts from power-down at both and meets rows a, c and d there. With low resistors and
+high MIM density, where the pump clock runs at 23.8 MHz, row b reads 40.3 % and VOUT at 0.9 V and 100 uA is 2.69 V,
+10 mV under the function row's limit. Both stand in `signoff/pending`. The ff crossings and the other benches have
+not been run on this core.
 
 ## Running it
 
@@ -95,9 +103,9 @@ To run the whole circuit pumping at typical:
     make bench BENCH=pump CORNER=tt
 
 It prints each point's figures and the rows that the bench measures. `signoff sim` exits with an error when one of
-those rows is missed, so at tt this command ends in a make error because of row f (265 uA against 220 uA, listed in
-`signoff/pending`). On a fresh clone with an empty home folder it took about 20 minutes, including the Python
-environment, the core layout and the sequencer's flow.
+those rows is missed, so at tt this command ends in a make error because of row f (303 uA against 220 uA, listed in
+`signoff/pending`). Each of its points runs 20 us of the whole circuit on the extracted core, about 35 to 60 minutes
+of one core.
 
 To run the tests (the Python tests and the lint of the sequencer):
 
@@ -108,7 +116,7 @@ To run the tests (the Python tests and the lint of the sequencer):
 | `make layout` | draws the pump core into `build/layout`, which the whole-circuit benches need |
 | `make ctrl` | places and routes the sequencer (about 80 s) and writes `build/ctrl/mamcp_ctrl.spice`, the transistor netlist that the whole-circuit benches simulate |
 | `make rtl-tb` | runs the sequencer's testbench and reset test on the RTL and on a Yosys netlist |
-| `make signoff` | draws the core, routes the sequencer and runs the whole sign-off (about 50 minutes on 8 cores in the run of 927660c, over the 30 minutes that CI aims at) |
+| `make signoff` | draws the core, routes the sequencer and runs the whole sign-off (about 90 minutes on 8 cores in the run of fbb83d4, three times the 30 minutes that CI aims at) |
 | `make sweeps` | runs the averaged model over load and input from the `model` bench's parameters of the last sign-off and draws doc/model_*.png |
 | `make crossings` | runs every built row's bench at the crossings of process, supply and temperature and writes doc/crossings.rst, in well over an hour |
 
