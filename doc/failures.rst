@@ -173,7 +173,10 @@ VH a little short at 1.1 V
    its lowest point, at the gate lines' edges, is 0.21 to 0.23 V below at 1.1 V at every corner and at ss_cold and
    1.0 V (``pump``, ``vh_min_v``, the clean-clone sign-off run of commit fbb83d4). The rows that the rail serves
    are met. More hold capacitance would cut the dips but slow the start, and a larger doubler would raise the mean
-   at the cost of no-load current. Neither has been tried, and the item stands in ``signoff/pending``.
+   at the cost of no-load current. Scratch decks of d14f3c9 with eight more 30 um MIM units on VH gave 0.187 V
+   below at tt and 1.1 V and 0.200 V at ss_cold and 1.1 V (``pump``), but the slower VH start took the lowest stage
+   node at ss_cold, 1.0 V and 100 uA from -0.24 to -0.29 V (``wake``), next to its limit, so they were not adopted.
+   The item stands in ``signoff/pending``.
 
 Too little overdrive on the switches
    With VH held, the kick of 100 um switches through 0.58 pF still left them near their threshold at ss_cold and
