@@ -86,6 +86,11 @@ def rows(table):
     return found
 
 
+def outcome(build, bench, corner):
+    """The file that holds one point's printed figures and rows."""
+    return build / f"{bench}_{corner}" / "outcome.json"
+
+
 def run(bench, corner, build, cores):
     """One signoff sim run: the figure lines it printed and its row table's rows, or why it gave none."""
     folder = build / f"{bench}_{corner}"
@@ -111,17 +116,17 @@ def run(bench, corner, build, cores):
             found.append([f"{bench} bench", "", "", "", corner,
                           f"run failed with every row met: {last[-1] if last else 'no output'}"])
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "outcome.json").write_text(json.dumps({"printed": printed, "rows": found}))
+    outcome(build, bench, corner).write_text(json.dumps({"printed": printed, "rows": found}))
     return printed, found
 
 
 def stored(bench, corner, build):
     """The outcome of an earlier run of this bench and corner, or a row that says there is none."""
-    path = build / f"{bench}_{corner}" / "outcome.json"
+    path = outcome(build, bench, corner)
     if not path.is_file():
         return [], [[f"{bench} bench", "", "", "", corner, "run failed: not run yet"]]
-    outcome = json.loads(path.read_text())
-    return outcome["printed"], outcome["rows"]
+    saved = json.loads(path.read_text())
+    return saved["printed"], saved["rows"]
 
 
 def record(results, runs=None):
@@ -164,7 +169,7 @@ def main(arguments):
     points = [(bench, corner) for bench in BENCHES for corner in CORNERS]
     if options.partial:
         points = [(bench, corner) for bench, corner in points
-                  if (bench, corner) in fresh or (options.build / f"{bench}_{corner}" / "outcome.json").is_file()]
+                  if (bench, corner) in fresh or outcome(options.build, bench, corner).is_file()]
     results = [(bench, fresh.get((bench, corner)) or stored(bench, corner, options.build)) for bench, corner in points]
     RECORD.write_text(record(results, options.runs))
     print(f"wrote {RECORD}")
