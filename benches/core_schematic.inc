@@ -9,9 +9,9 @@ cn3 xtop.xcore.n3 0 77f
 cb1 xtop.xcore.b1 0 428f
 cb2 xtop.xcore.b2 0 428f
 cb3 xtop.xcore.b3 0 428f
-cbx xtop.xcore.bx 0 126f
-cby xtop.xcore.by 0 139f
-cvh xtop.xcore.vh 0 923f
+cbx xtop.xcore.bx 0 180f
+cby xtop.xcore.by 0 194f
+cvh xtop.xcore.vh 0 926f
 
 * switch gates: strap, via stack from the boost plate and keeper drain, less the 27 fF to the gate line
 ck1 xtop.xcore.k1 0 21f
@@ -32,7 +32,7 @@ cq4 xtop.xcore.q4 0 12f
 cr4 xtop.xcore.r4 0 2f
 
 * driver rail and the header's gate
-cvind xtop.xcore.vind 0 621f
+cvind xtop.xcore.vind 0 625f
 chg xtop.xcore.hg 0 40f
 
 * switch currents for the backward-charge figure, which exist only as schematic devices

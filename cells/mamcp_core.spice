@@ -176,18 +176,29 @@ XRNA P2R P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 p
 XRNB P2R RUNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XDX VIN VIND VSS P2 BX mamcp_core_boost
 XDY VIN VIND VSS P2R BY mamcp_core_boost
+* ten 30 um units a side: each gate-line edge takes about 1.2 pC from VH at 1.1 V, which the high plate replaces
+* by falling from near 2 VIN to VH. With six units that fall alone left VH 0.11 V short, and its lowest point
+* 0.22 V under 2 VIN. Wider rectifiers did not help, because VH then follows the falling plate back.
 XCX1 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX2 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX3 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX4 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX5 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX6 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX7 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX8 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX9 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCX10 X BX sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY1 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY2 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY3 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY4 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY5 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCY6 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY7 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY8 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY9 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCY10 Y BY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XNA X Y VIN VSS sky130_fd_pr__nfet_05v0_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNB Y X VIN VSS sky130_fd_pr__nfet_05v0_nvt w=16 l=0.9 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPA VH Y X VH sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -175,7 +175,8 @@ namespace eval core_caps {
     variable device_y 31.5
     variable ring_top 52.5
     variable field_base 57.0
-    variable pump_rows 3
+    # five rows of two units a side, ten 30 um units on each of X and Y
+    variable pump_rows 5
     variable bus_vin {7 11}
     variable bus_vh {17 21}
     variable track_plate {5 6}

@@ -22,7 +22,8 @@ namespace eval core {
     variable switch_width
     array set switch_width {s1 25.25 s2 25.25 s3 25.25 s4 33.05}
     variable fly_y 50
-    variable decap_y 195
+    # rail capacitors above the doubler's five pump rows
+    variable decap_y 259
 
     # channel tracks below the row: layer, bottom and top
     # The phase and keeper tracks sit 2 um apart, and each runs only as far as its drops, to keep their coupling small.
