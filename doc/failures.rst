@@ -169,14 +169,28 @@ VH short of 2 VIN at ss_cold
    there are eight along the lines.
 
 VH a little short at 1.1 V
-   With its own drivers and eight hold units VH stays 0.13 to 0.17 V below 2 VIN on average in every pump run, but
-   its lowest point, at the gate lines' edges, is 0.21 to 0.23 V below at 1.1 V at every corner and at ss_cold and
-   1.0 V (``pump``, ``vh_min_v``, the clean-clone sign-off run of commit fbb83d4). The rows that the rail serves
-   are met. More hold capacitance would cut the dips but slow the start, and a larger doubler would raise the mean
-   at the cost of no-load current. Scratch decks of d14f3c9 with eight more 30 um MIM units on VH gave 0.187 V
-   below at tt and 1.1 V and 0.200 V at ss_cold and 1.1 V (``pump``), but the slower VH start took the lowest stage
-   node at ss_cold, 1.0 V and 100 uA from -0.24 to -0.29 V (``wake``), next to its limit, so they were not adopted.
-   The item stands in ``signoff/pending``.
+   With its own drivers and eight hold units VH stayed 0.13 to 0.17 V below 2 VIN on average in every pump run, and
+   its lowest point, at the gate lines' edges, was 0.21 to 0.23 V below at 1.1 V at every corner and at ss_cold and
+   1.0 V (``pump``, ``vh_min_v``, the clean-clone sign-off run of commit fbb83d4). Three attempts were recorded.
+
+   1. Eight more 30 um MIM units on VH (scratch decks of d14f3c9): 0.187 V below at tt and 1.1 V and 0.200 V at
+      ss_cold and 1.1 V (``pump``), but the slower VH start took the lowest stage node at ss_cold, 1.0 V and
+      100 uA from -0.24 to -0.29 V (``wake``), next to its limit. Not adopted.
+   2. The inner nets of a ``core`` run at tt and 1.1 V (4 us, extracted core of c642b4d, X, Y, BX and BY saved)
+      showed the cause. Each gate-line edge takes about 1.2 pC from VH, and the high doubler plate replaces it by
+      falling from 2.16 V to the 2.05 V plateau, 0.11 V for its six units, before the next edge dips VH by a further
+      0.06 V. The plate swing itself was whole: BX and BY reach VIN in under 1 ns and X and Y recharge to VIN in
+      each low half. Two more rectifier PMOS of 16 um in parallel (the same decks) left the lowest VH at 1.978 V
+      against 1.984 V, because the wider pair passes VH back to the falling plate. Not adopted.
+   3. Four more units a side, ten in all, added in the same decks: the lowest VH rose from 1.984 to 2.028 V at tt
+      and 1.1 V, from 1.971 to 2.019 V at ss_cold and 1.1 V, to 2.030 V at ff_hot and 1.1 V and to 1.651 V at
+      ss_cold and 0.9 V (``core``, 4 us). Eight units a side with the wider rectifiers gave 2.006 and 1.996 V at tt
+      and ss_cold, short of the target. With ten units a ``wake`` at ss_cold, 1.0 V and 100 uA read a lowest VH of
+      1.833 V, a lowest stage node of -0.21 V against -0.24 V, and PG at 6.69 us, since the larger doubler also
+      starts VH faster. The no-load input current at tt and 1.0 V after 3 to 4 us of a ``core`` run was 267.5 uA
+      against 271.5 uA with six units, since a doubler draws twice its output charge whatever its size. Adopted in
+      commit 723ab25: the doubler is drawn as five pump rows, which grows the core from 1050 by 437 um to 1050 by
+      502 um.
 
 Too little overdrive on the switches
    With VH held, the kick of 100 um switches through 0.58 pF still left them near their threshold at ss_cold and

@@ -16,7 +16,7 @@ Antennas, density and electromigration were not checked.
 
 .. figure:: core_layout.png
 
-   The drawn core, 1050 by 437 um (drawn by ``$PYTHON_EXE layout/picture.py build/layout/mamcp_core.gds
+   The drawn core, 1050 by 502 um (drawn by ``$PYTHON_EXE layout/picture.py build/layout/mamcp_core.gds
    doc/core_layout.png``). The three flying capacitors are the arrays at the top left, the rail capacitors stand
    over the VH doubler, the device row with its channel of tracks runs along the bottom, and the three precharge
    devices sit below the channel.
@@ -31,8 +31,8 @@ parts between them, then S4 in its own wider cell with a 25 by 25 um boost capac
 BX driver, the VH doubler, P2R, the BY driver, the header and the output hold. Each switch cell holds its switch and
 keeper in one n-well tied to the node that it charges, inside a grounded substrate-tie ring, with its boost capacitor
 drawn over the switch. The header contains the RUNH buffer, the gate pump's two clock drivers and its cross-coupled
-pair with their capacitors above, and the 1200 um native from VIN to VIND. The rail capacitors above the doubler are
-four rows of four units (VIND, VIN and two of VH), each row's bottom plate on its rail and every top plate on VSS.
+pair with their capacitors above, and the 1200 um native from VIN to VIND. The doubler's plates are ten units a side in five
+rows of four. The rail capacitors above the doubler are four rows of four units (VIND, VIN and two of VH), each row's bottom plate on its rail and every top plate on VSS.
 
 The stage nodes are linked over the row on metal4, and every other net runs in a channel of metal3 tracks below the
 row, with VSS on metal2. Each track runs only between its outermost drops. The precharge natives for N1 to N3 sit
@@ -57,7 +57,7 @@ Extracted capacitance
 
 The table gives the wiring capacitance that Magic extracted from the drawn core, to VSS and in all, beside the
 value that ``benches/core_schematic.inc`` places on the same net for schematic runs. That include now carries the
-extracted capacitance to VSS of the core as drawn at commit a3a10e2. The table is written by ``python3 -m mamcp.strays
+extracted capacitance to VSS of the core as drawn at commit 723ab25. The table is written by ``python3 -m mamcp.strays
 build/extracted/mamcp_core.spice benches/core_schematic.inc`` after ``signoff extract signoff/mamcp_core.toml
 mamcp_core`` of that commit.
 
@@ -93,17 +93,17 @@ mamcp_core`` of that commit.
      - 427.9 fF
      - 2899.8 fF
    * - BX
-     - 126 fF
-     - 125.5 fF
-     - 698.0 fF
+     - 180 fF
+     - 180.2 fF
+     - 1099.1 fF
    * - BY
-     - 139 fF
-     - 138.5 fF
-     - 701.8 fF
+     - 194 fF
+     - 193.9 fF
+     - 1102.5 fF
    * - VH
-     - 923 fF
-     - 922.6 fF
-     - 1058.6 fF
+     - 926 fF
+     - 925.6 fF
+     - 1066.7 fF
    * - K1
      - 21 fF
      - 2.1 fF
@@ -153,9 +153,9 @@ mamcp_core`` of that commit.
      - 1.6 fF
      - 12.9 fF
    * - VIND
-     - 621 fF
-     - 620.5 fF
-     - 1185.2 fF
+     - 625 fF
+     - 624.7 fF
+     - 1193.2 fF
    * - HG
      - 40 fF
      - 39.9 fF
@@ -163,6 +163,7 @@ mamcp_core`` of that commit.
 
 The large totals of N1 to N3 and B1 to B3 are mostly the coupling between a flying capacitor's plates (about
 2.4 pF), which lies in parallel with that capacitor. The gate nodes K1 to K3 carry about 27 fF to their gate line,
-in parallel with the boost capacitor, and K4 56 fF to GL1 under its larger capacitor. VH carries 923 fF to VSS,
-mostly the bottom plates of its eight hold units, against 302 fF with two, and VIND 621 fF, mostly the bottom
-plates of its four rail capacitors. The precharge drops added about 8 fF each to N1 and N2.
+in parallel with the boost capacitor, and K4 56 fF to GL1 under its larger capacitor. VH carries 926 fF to VSS,
+mostly the bottom plates of its eight hold units, against 302 fF with two, and VIND 625 fF, mostly the bottom
+plates of its four rail capacitors. BX and BY carry 180 and 194 fF, the bottom plates of the doubler's ten units a
+side, against 126 and 139 fF with six. The precharge drops added about 8 fF each to N1 and N2.
