@@ -22,9 +22,9 @@ cp1 P1 0 60f
 cp2 P2 0 60f
 cg1 G1 0 30f
 cg2 G2 0 30f
-xpre VIN 0 0 RUN PRE mamcp_pre
+xpre VIN 0 0 VIND PRE mamcp_pre
 cpre PRE 0 30f
-xcore VIN 0 RUN PRE P1 P2 G1 G2 VOUT mamcp_core
+xcore VIN 0 RUN PRE P1 P2 G1 G2 VOUT VIND mamcp_core
 .ends
 xtop vin clk run vout model_board
 .include @ROOT@/benches/substrate.inc

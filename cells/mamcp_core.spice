@@ -146,7 +146,7 @@ XR GATE KEEP TO TO sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 nf=2 ad=2.03 as=4.06 
 XCB GATE LINE sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends
 
-.subckt mamcp_core VIN VSS RUN PRE P1 P2 G1 G2 VOUT
+.subckt mamcp_core VIN VSS RUN PRE P1 P2 G1 G2 VOUT VIND
 
 * driver rail and its decoupling
 XHD VIN VSS RUN P1 P2 HG VIND mamcp_core_head
@@ -240,7 +240,7 @@ XS2 N1 N2 K2 GL1 GH1 mamcp_core_cts
 XS3 N2 N3 K3 GL2 Q3 mamcp_core_cts
 XS4 N3 VOUT K4 GL1 Q4 mamcp_core_cts_output
 
-* output hold, on between power-down and RUN
+* output hold, on from PD falling until the header raises VIND
 * The pump starts into an output near VIN. From an empty output each stage node fell up to 0.5 V below VSS when
 * its plate first fell, because the node had passed more charge forward than its plate swing restores.
 * 100 um: VOUT within 0.25 V of VIN under 100 uA at ss_cold. Once the pump runs, the gate sits at VSS under a source

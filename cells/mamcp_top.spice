@@ -7,8 +7,8 @@ xosc VIN VSS PD NBIAS PBIAS CLK mamcp_osc
 xdiv VIN VSS PD RDY CLK CLKD mamcp_div
 xctrl VIN VSS PD RDY CLKD CMP RUN PG mamcp_ctrl
 xphase VIN VSS CLK RUN P1 P2 G1 G2 mamcp_phase
-xpre VIN VSS PD RUN PRE mamcp_pre
-xcore VIN VSS RUN PRE P1 P2 G1 G2 VOUT mamcp_core
+xpre VIN VSS PD VIND PRE mamcp_pre
+xcore VIN VSS RUN PRE P1 P2 G1 G2 VOUT VIND mamcp_core
 xpg VIN VSS PD VOUT VREF ICMP CMP mamcp_pg
 
 * wire loads between blocks

@@ -95,14 +95,14 @@ proc core::tracks {} {
         set xs [lsort -real $reach($net)]
         set x1 [lindex $xs 0]
         set x2 [lindex $xs end]
-        if {$net in {VSS VIN P1 P2 RUN PRE}} {
+        if {$net in {VSS VIN P1 P2 RUN PRE VIND}} {
             set x1 $left
         }
         if {$net eq "VSS"} {
             set x2 $right
         }
         rect $layer $x1 $bottom $x2 $top
-        if {$net in {VSS VIN P1 P2 RUN PRE}} {
+        if {$net in {VSS VIN P1 P2 RUN PRE VIND}} {
             name $net $layer $x1 $bottom [expr {$x1 + 4}] $top 1
         } else {
             name $net $layer [expr {$x2 - 1}] $bottom $x2 $top
