@@ -473,8 +473,10 @@ resistors and 4.81 us with low resistors, and at 0.9 V and 20 uA VOUT reaches 2.
 falls below -0.09 V. Row a holds at 3.29 and 3.30 V. With high resistors and low MIM density the pump holds 2.73 V
 at 0.9 V and 100 uA and row b reads 46.3 %. With low resistors and high MIM density the oscillator runs the pump at
 23.8 MHz against 18.1 MHz at tt, so VOUT at 0.9 V and 100 uA is 2.69 V, 10 mV under the function row's limit, and
-row b reads 40.3 %. The no-load current is 304 uA with high resistors at 17.9 MHz. Both misses stand in
-``signoff/pending``.
+row b reads 40.3 %. The no-load current is 304 uA with high resistors at 17.9 MHz. The row b miss stands in
+``signoff/pending``. On the core with the ten-unit doubler (commit 723ab25) one ``pump`` run at low resistors and
+high MIM density, 0.9 V and 100 uA (``signoff sim crossings/crossings.toml pump --corner ss_hot_swap``) reads
+2.715 V at 23.8 MHz, which meets the function row; the other points of that crossing were not rerun.
 
 The earlier run of every built row at all four crossings (commit 320854f, before the header, the gate-rail drivers
 and the output hold) found both ff crossings within every row that the specification holds there. Those runs have

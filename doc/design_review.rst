@@ -254,9 +254,10 @@ condition on any node.
      - high
      - Each doubler plate has its own three-stage tapered driver, from P2 and from P2R, the complement of P2 while
        RUN is high, so that the plates never sit high together in a phase gap. VH has eight hold units along the
-       gate lines.
+       gate lines. With six units a side the doubler's high plate fell 0.11 V in replacing each gate-line edge's
+       charge, so VH dipped up to 0.23 V below 2 VIN at 1.1 V. The plates are now ten units a side.
      - ``pump`` and ``wake`` print ``vh_min_v``, the lowest VH from 2 us after RUN, which must stay within 0.2 V of
-       2 VIN. It dips up to 0.23 V below at 1.1 V, which stands in ``signoff/pending``.
+       2 VIN: 0.183 V below at ss_cold and 1.1 V (``pump``, extracted core of 723ab25).
    * - The bottom plates floated up to VIN in power-down behind the drivers' open footer, and knocked N2 and N3
        below VSS when RUN closed it.
      - high
@@ -269,9 +270,12 @@ condition on any node.
        output when its plate first fell.
      - high
      - A 100 um native from VIN holds VOUT near VIN, and a 20 um native each precharges N1 to N3, while PRE is
-       high. PRE, a NOR of PD and RUN, is high only between power-down and RUN, so VOUT is released in power-down
-       and the devices' gates sit VIN below their sources once the pump runs.
-     - ``wake`` (``node_min_v``) at every corner and at the ss crossings, and ``pd`` (row e) at ff_hot.
+       high. PRE, a NOR of PD and VIND, is high only from PD falling until the header raises the plates' rail,
+       so VOUT is released in power-down and the devices' gates sit VIN below their sources once the pump runs.
+       Released at RUN instead, the hold let the load drain VOUT in the 450 ns before the first plate edge, and a
+       start during a VIN ramp took N2 and N3 to -0.4 V (``powerup`` at ss_cold, commit c642b4d).
+     - ``wake`` (``node_min_v``) at every corner and at the ss crossings, ``powerup`` (row c) at every corner,
+       and ``pd`` (row e) at ff_hot.
    * - The kick left the switches near their threshold at ss_cold and 0.9 V.
      - high
      - S1 to S3 are 50 um with 0.58 pF boost capacitors and S4 is 100 um with 1.25 pF, so the kick reaches a

@@ -156,8 +156,8 @@ Stage nodes start below VIN after power-down
         - 2.32 V at 10 us and still rising
 
    The devices help the start from power-down but leave the loaded pump at ss_cold and 0.9 V as it was. The same
-   devices at 1/0.9 did not start the first point. The drawn core now has such devices, enabled only between
-   power-down and RUN (the entry on stage nodes below VSS at the start).
+   devices at 1/0.9 did not start the first point. The drawn core now has such devices, enabled only from PD
+   falling until the header raises VIND (the entries on stage nodes below VSS at the start).
 
 VH short of 2 VIN at ss_cold
    The doubler's plates hung on 8/2 um inverters fed from the 50 pF plate lines, into about 10.8 pF a side. At
@@ -222,6 +222,24 @@ Stage nodes below VSS at the start
    power-down PRE is low and VOUT is released. A load on VOUT then sees only the native's subthreshold current,
    which falls below 40 nA once VOUT is 0.2 V above VSS (the same sweep).
 
+Stage nodes below VSS during a power-up ramp
+   The clean-clone ``.ci/run`` of commit 1715144 ended in SIGNOFF FAIL because the ``powerup`` bench at ss_cold,
+   1.0 V and 100 uA stopped at 5.08 us with a time step too small at N3's well junction, so row c after power-up
+   gave no value there. A rerun of that point with the inner nets saved showed that RUN rose at 4.33 us, with VIN
+   at 0.88 V on its ramp, but the plates stood still until 4.78 us, while the header's gate pump raised HG and
+   VIND. The output hold was released at RUN, so the 100 uA load drained VOUT from 0.55 to 0.11 V before the first
+   plate edge, and the start then took N3 to -0.33 V with 4 mA into the substrate. The same point on the core of
+   c642b4d, before the larger doubler, ran through but took N2 to -0.40 V and N3 to -0.37 V (``powerup``, inner
+   nets saved), so the fault was there before and the doubler only moved the simulator's path. PRE is now a NOR
+   of PD and VIND, so the hold and the precharge stay on until the header has raised the plates' rail (commit
+   245d0d4, VIND a new core pin). The same point then runs through with VOUT at 3.333 V when PG rises, the lowest
+   node N2 at -0.293 V and N3 at -0.211 V (``powerup``, inner nets saved), and the ``wake`` bench at 1.0 V and
+   100 uA gives a lowest stage node of -0.040 V at ss_cold and +0.045 V at ff_hot, against -0.210 and -0.014 V
+   before; row e reads 1.306 uA at ff_hot (``pd``). Not yet fixed: VIND floats near 0.3 V before the header turns
+   on, and the NOR's standard PMOS on VIND then leaves PRE at only 0.55 V with VIN at 0.88 V on the ramp, so the
+   hold keeps VOUT at 0.27 V instead of 0.55 V. A low-threshold PMOS there was written but not run, and is not in
+   the design.
+
 No-load current through the changes
    Each change to the gate rail, the plates and S4 was checked for its cost at no load at tt and 1.0 V. The
    figures below are the whole circuit's input current with the schematic core and the estimated strays of the
@@ -263,7 +281,9 @@ Pump clock too fast at ss and 70 C with low resistors
    resistors runs the pump at 23.9 MHz against 18.2 MHz at tt, and the overhead that scales with the clock lifts the
    no-load input current to 354 uA. On the redrawn core with the output hold the same crossing gives 40.3 % at
    23.8 MHz, and 2.69 V at 0.9 V and 100 uA, 10 mV under the function row's limit (``pump``, core as drawn at
-   a3a10e2). No fix is in the design yet. Two options have not been tried: a bias whose current depends less on
+   a3a10e2). With the ten-unit doubler (commit 723ab25) VOUT at that crossing, 0.9 V and 100 uA is 2.715 V
+   (``pump``, one run of ``crossings/crossings.toml``), so the function row holds there; row b was not rerun. No
+   fix for the clock's spread is in the design yet. Two options have not been tried: a bias whose current depends less on
    the resistor corner, and a timing capacitor that tracks the flying capacitors' density.
 
 Bias and oscillator

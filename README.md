@@ -32,6 +32,13 @@ block runs at each corner and carries the load and input sweeps.
 
 ## Results
 
+The clean-clone `.ci/run` of commit 1715144 (the ten-unit doubler) took 7402 s and ended in SIGNOFF FAIL: every
+row was met or pending except row c after power-up, whose ss_cold run stopped on a time step too small with a stage
+node below VSS (doc/failures.rst). Commit 245d0d4 releases the output hold at VIND instead of RUN, and that point
+then runs through at 3.333 V, but no whole `.ci/run` of 245d0d4 has been made. In that run the gate rail's lowest
+point stays 0.14 to 0.18 V below 2 VIN at every corner and supply (`pump`), row f reads 304.5 uA and the model's
+agreement 1.08 %. The table below is still that of the earlier run.
+
 Every transistor figure below comes from the clean-clone `.ci/run` of commit fbb83d4 with an empty home folder,
 which took 5583 s. Its `signoff run signoff/mamcp.toml` ended in SIGNOFF FAIL. Every row was met or stands in
 `signoff/pending`, except the model's agreement row, which was not measured, because the model bench stopped on a bug
@@ -81,14 +88,16 @@ cost there. At 0.8 V and ss_cold the sequencer's hd cells do not follow their cl
 four planted faults (a layout wiring slip, a short flying capacitor, a shortened phase-gap delay that moves the
 model's switch duty, and an early power-good count in the RTL) are `[[fault]]` entries. The core configuration's run
 caught its two, and the other two were caught by the fault runs of `signoff/mamcp.toml` in the same `.ci/run` of
-fbb83d4. The gate rail VH dips up to 0.23 V below 2 VIN at 1.1 V, beyond the 0.2 V that it was sized for, although
-every row that it serves is met. That also stands in `signoff/pending`.
+fbb83d4. In that run the gate rail VH dipped up to 0.23 V below 2 VIN at 1.1 V; with the ten-unit doubler it stays
+within 0.2 V (run of 1715144 above).
 
-The `wake` and `pump` benches were run again at the two ss crossings at 70 C on this core (doc/crossings.rst, a
-partial record). The macro starts from power-down at both and meets rows a, c and d there. With low resistors and
-high MIM density, where the pump clock runs at 23.8 MHz, row b reads 40.3 % and VOUT at 0.9 V and 100 uA is 2.69 V,
-10 mV under the function row's limit. Both stand in `signoff/pending`. The ff crossings and the other benches have
-not been run on this core.
+The `wake` and `pump` benches were run again at the two ss crossings at 70 C on the core as drawn at a3a10e2
+(doc/crossings.rst, a partial record). The macro starts from power-down at both and meets rows a, c and d there.
+With low resistors and high MIM density, where the pump clock runs at 23.8 MHz, row b reads 40.3 %, which stands in
+`signoff/pending`, and VOUT at 0.9 V and 100 uA was 2.69 V. On the core with the larger doubler (commit 723ab25) one
+`pump` run at that crossing, 0.9 V and 100 uA (`signoff sim crossings/crossings.toml pump --corner ss_hot_swap`)
+reads 2.715 V, which meets the function row, and 38.5 % there. The ff crossings and the other benches have not been
+run on the current core.
 
 ## Running it
 
