@@ -491,7 +491,9 @@ Output capacitor
 
 VREF
    Feed 0.6 V from the node through at most 10 kohm (the benches' source impedance). The comparator's thresholds
-   scale with VREF and are untrimmed.
+   scale with VREF and are untrimmed. The comparator works at the tt, ss and ff corners. At the skewed sf corner
+   (slow NMOS, fast PMOS) it fails: at 0.9 V it never trips, so PG stays low, and at 1.0 V its rising threshold lies
+   far above 2.55 V or is never reached.
 
 PD timing
    After PD falls, RUN rises after the bias start-up (at most 1.1 us) and twelve oscillator clocks. PG falls within
