@@ -10,12 +10,14 @@ set num_threads=1
 save v(vout) v(pg) v(pd) i(vsub) v(xtop.run) v(xtop.xcore.vh)
 save v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.xcore.n3)
 * Stop when PG rises, or at 10.2 us, past the time that PG is allowed. Resume only while VOUT has not yet reached 2 V,
-* up to 20.1 us, the time that reaching 2 V is allowed.
+* up to 20.1 us, the time that reaching 2 V is allowed. The resume first deletes both stops, because a condition
+* that has come true stays true and would halt the run again at its next point.
 stop when v(pg) > 0.45
 stop when time > 10.2u
 tran 1n 20.1u
 meas tran vout_sofar max v(vout)
 if vout_sofar < 2.0
+  delete all
   stop when v(vout) > 2.0
   resume
 end

@@ -361,3 +361,14 @@ Sequencer stopped below about 0.85 V at ss_cold
    RUN never rises (``ctrl`` at 0.8 V, kit netlists without junctions). The pump therefore cannot start at ss_cold and
    0.8 V whatever the core does, which the stretch row for 0.8 V input records. Moving the release synchroniser and
    counter into lvt cells, or clocking the hd cells slower at low input, would be the fix.
+
+Benches
+-------
+
+Wake bench's resume halted at its next point
+   When VOUT had not reached 2 V by 10.2 us, the ``wake`` bench resumed with a new stop at 2 V, but ngspice keeps a
+   stop condition that has come true, so ``stop when time > 10.2u`` halted the run again one point later. The only
+   run that needed the resume, ss_cold at 0.8 V and 20 uA, therefore ended at 10.2 us, not 20.1 us (the clean-clone
+   run of commit 15141d6). The resume now deletes the stops before it. The same point then runs to 20.1 us, where
+   VOUT is 0.51 V and RUN has never risen (``wake`` at ss_cold, 0.8 V, 20 uA, extracted core), so the stretch row
+   for 0.8 V input still has no value there, for the sequencer's reason above.
