@@ -13,8 +13,6 @@ vpd pd_s 0 pwl(0 {vdd} 50n {vdd} 52n 0)
 set num_threads=1
 save v(vout) i(vsrc) i(vsense) i(vsub) v(xtop.p1) v(xtop.xcore.vh) v(xtop.xcore.k4) v(xtop.xcore.gh1)
 + v(xtop.xcore.gl1)
-tran 1n 20u
-rusage time
-write pump.raw
 .endc
+.include @ROOT@/benches/settle.inc
 .end

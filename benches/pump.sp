@@ -10,9 +10,6 @@ vpd pd_s 0 pwl(0 {vdd} 50n {vdd} 52n 0)
 set num_threads=1
 save v(vout) i(vsrc) i(vsense) i(vsub) v(xtop.p1) v(vin) v(xtop.xcore.n1) v(xtop.xcore.n2) v(xtop.xcore.n3)
 save v(xtop.xcore.vh) v(xtop.xcore.k4) v(xtop.xcore.gh1) v(xtop.xcore.gl1)
-* 20 us: at ss_cold and 0.9 V VOUT moves by less than 5 mV per us only after about 15 us
-tran 1n 20u
-rusage time
-write pump.raw
 .endc
+.include settle.inc
 .end
