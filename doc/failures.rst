@@ -370,8 +370,9 @@ Wake bench's resume halted at its next point
    stop condition that has come true, so ``stop when time > 10.2u`` halted the run again one point later. The only
    run that needed the resume, ss_cold at 0.8 V and 20 uA, therefore ended at 10.2 us, not 20.1 us (the clean-clone
    run of commit 15141d6). The resume now deletes the stops before it. The same point then runs to 20.1 us, where
-   VOUT is 0.51 V and RUN has never risen (``wake`` at ss_cold, 0.8 V, 20 uA, extracted core), so the stretch row
-   for 0.8 V input still has no value there, for the sequencer's reason above.
+   VOUT is 0.51 V and RUN has never risen (``wake`` at ss_cold, 0.8 V, 20 uA, extracted core, the clean-clone run
+   of commit 499bf02), so the stretch row for 0.8 V input still has no value there, for the sequencer's reason
+   above.
 
 Sign-off past CI's two hours
    The clean-clone ``.ci/run`` of commit 15141d6 took 6958 s, and the same run after submission passed CI's 7200 s
@@ -379,6 +380,6 @@ Sign-off past CI's two hours
    extracted core, 26 to 42 minutes of one core, and the row f point and the model runs could start only once the
    first eight points had ended. In that run's raw files VOUT's 1 us mean moves by less than 1 mV per us from 8 to
    13 us on, and there lies within 1.6 mV of its mean at 20 us. The whole-circuit runs now stop at that point and at
-   20 us at most. At ss_cold, 0.9 V and 100 uA the ``pump`` bench then stopped at 12 us after 698 s of one core with
-   VOUT at 2.784 V (2.786 V at 20 us), and the ``model`` bench's run at tt stopped at 9 us with VOUT at 3.444 V
-   (3.444 V at 20 us), both extracted core.
+   20 us at most. In the clean-clone run of commit 499bf02 (extracted core) the ``pump`` points stopped at 9 to
+   12 us after 10 to 13 minutes of one core each, VOUT at ss_cold, 0.9 V and 100 uA read 2.784 V (2.786 V at 20 us),
+   row f read 304.5 uA (304.4 uA), and the whole ``.ci/run`` took 3523 s.

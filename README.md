@@ -113,8 +113,8 @@ To run the whole circuit pumping at typical:
 
 It prints each point's figures and the rows that the bench measures. `signoff sim` exits with an error when one of
 those rows is missed, so at tt this command ends in a make error because of row f (303 uA against 220 uA, listed in
-`signoff/pending`). Each of its points runs the whole circuit on the extracted core until VOUT has settled, 8 to 13 us
-and at most 20 us, which took 12 minutes of one core at ss_cold and 0.9 V.
+`signoff/pending`). Each of its points runs the whole circuit on the extracted core until VOUT has settled, for 20 us at
+most. In the clean-clone run of 499bf02 the points stopped at 9 to 12 us, after 10 to 13 minutes of one core each.
 
 To run the tests (the Python tests and the lint of the sequencer):
 
@@ -125,7 +125,7 @@ To run the tests (the Python tests and the lint of the sequencer):
 | `make layout` | draws the pump core into `build/layout`, which the whole-circuit benches need |
 | `make ctrl` | places and routes the sequencer (about 80 s) and writes `build/ctrl/mamcp_ctrl.spice`, the transistor netlist that the whole-circuit benches simulate |
 | `make rtl-tb` | runs the sequencer's testbench and reset test on the RTL and on a Yosys netlist |
-| `make signoff` | draws the core, routes the sequencer and runs the whole sign-off (97 minutes on 8 cores in the clean-clone run of 15141d6, when every whole-circuit run went to 20 us; they now stop once VOUT has settled) |
+| `make signoff` | draws the core, routes the sequencer and runs the whole sign-off (the whole `.ci/run` took 59 minutes on 8 cores in the clean-clone run of 499bf02, and 116 minutes in that of 15141d6, when every whole-circuit run went to 20 us) |
 | `make sweeps` | runs the averaged model over load and input from the `model` bench's parameters of the last sign-off and draws doc/model_*.png |
 | `make crossings` | runs every built row's bench at the crossings of process, supply and temperature and writes doc/crossings.rst, in well over an hour |
 
